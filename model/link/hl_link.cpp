@@ -1,0 +1,161 @@
+// ============================================================================
+// hl_link.cpp  link model command line
+// ============================================================================
+#include "bit_sequence.hpp"
+#include "code_fit.hpp"
+#include "ffe_model.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+using namespace hairline;
+
+namespace {
+
+constexpr double kGrid = 1e-12;
+constexpr double kResponseSpan = 1.6e-9;
+
+struct Arguments {
+    std::string command;
+    std::map<std::string, std::string> options;
+    std::vector<std::string> positional;
+
+    const std::string& get(const std::string& name) const {
+        auto found = options.find(name);
+        if (found == options.end()) throw std::runtime_error("missing option --" + name);
+        return found->second;
+    }
+};
+
+Arguments parse(int argc, char** argv) {
+    if (argc < 2) throw std::runtime_error("usage: hl_link fit|wave ...");
+    Arguments arguments;
+    arguments.command = argv[1];
+    for (int i = 2; i < argc; ++i) {
+        std::string word = argv[i];
+        if (word.rfind("--", 0) == 0) {
+            if (i + 1 >= argc) throw std::runtime_error("option " + word + " needs a value");
+            arguments.options[word.substr(2)] = argv[++i];
+        } else {
+            arguments.positional.push_back(word);
+        }
+    }
+    return arguments;
+}
+
+double number(const std::string& text) {
+    std::size_t used = 0;
+    double value = std::stod(text, &used);
+    if (used != text.size()) throw std::runtime_error("not a number: " + text);
+    return value;
+}
+
+std::vector<int> spacing_list(const std::string& text) {
+    std::vector<int> list;
+    std::stringstream stream(text);
+    std::string item;
+    while (std::getline(stream, item, ',')) list.push_back(static_cast<int>(number(item)));
+    if (list.empty()) throw std::runtime_error("no spacing codes");
+    return list;
+}
+
+FfeModel load_model(const std::string& folder, int spacing, double ui, double t_pulse) {
+    FfeModel model;
+    model.ui = ui;
+    model.weights = read_weight_table(folder + "/weights.txt");
+    for (int k = 0; k < kTaps; ++k) {
+        const std::string path = folder + "/tap_s" + std::to_string(spacing) + "_k" + std::to_string(k) + ".raw";
+        model.taps[k] = read_tap_response(path, t_pulse, kGrid, kResponseSpan);
+    }
+    return model;
+}
+
+std::map<std::string, double> read_figures(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot open " + path);
+    std::map<std::string, double> figures;
+    std::string name, equals, value;
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream fields(line);
+        if (fields >> name >> equals >> value && equals == "=") figures[name] = number(value);
+    }
+    return figures;
+}
+
+// ----------------------------------------------------------------------------
+// Commands
+// ----------------------------------------------------------------------------
+int fit(const Arguments& arguments) {
+    const double ui = number(arguments.get("ui"));
+    const double t_pulse = number(arguments.get("pulse-start-ps")) * 1e-12;
+    FitResult best;
+    best.peak_eye = -1e9;
+    for (int spacing : spacing_list(arguments.get("spacings"))) {
+        FfeModel model = load_model(arguments.get("taps"), spacing, ui, t_pulse);
+        FitResult result = fit_codes(model, 0.0, kResponseSpan - 4 * ui, 2e-12);
+        result.spacing = spacing;
+        std::printf("spacing %2d: codes %3d %3d %3d %3d  cursor %.1f mV  peak eye %.1f mV at %.0f ps\n",
+                    spacing, result.codes[0], result.codes[1], result.codes[2], result.codes[3],
+                    result.cursor * 1e3, result.peak_eye * 1e3, result.sample_time * 1e12);
+        if (result.peak_eye > best.peak_eye) best = result;
+    }
+    std::printf("dly = %d\n", best.spacing);
+    for (int k = 0; k < kTaps; ++k) std::printf("w%d = %d\n", k, best.codes[k]);
+    for (int k = 0; k < kTaps; ++k) std::printf("ls_weight%d = %.4f\n", k, best.continuous[k]);
+    std::printf("sample_time_ps = %.1f\n", best.sample_time * 1e12);
+    std::printf("model_cursor_mv = %.2f\n", best.cursor * 1e3);
+    std::printf("model_peak_eye_mv = %.2f\n", best.peak_eye * 1e3);
+    return best.peak_eye > 0 ? 0 : 3;
+}
+
+void write_ascii_raw(const std::string& path, const std::vector<double>& y, double dt) {
+    std::ofstream out(path);
+    if (!out) throw std::runtime_error("cannot write " + path);
+    out << "Title: link model\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
+        << "No. Variables: 3\nNo. Points: " << y.size() << "\nVariables:\n"
+        << "\t0\ttime\ttime\n\t1\tv(sum_p)\tvoltage\n\t2\tv(sum_n)\tvoltage\nValues:\n";
+    out.precision(12);
+    for (std::size_t i = 0; i < y.size(); ++i)
+        out << ' ' << i << '\t' << static_cast<double>(i) * dt << "\n\t" << 0.5 * y[i] << "\n\t" << -0.5 * y[i] << '\n';
+    if (!out) throw std::runtime_error("write failed: " + path);
+}
+
+int wave(const Arguments& arguments) {
+    const double ui = number(arguments.get("ui"));
+    const double t_pulse = number(arguments.get("pulse-start-ps")) * 1e-12;
+    const int spacing = static_cast<int>(number(arguments.get("spacing")));
+    FfeModel model = load_model(arguments.get("taps"), spacing, ui, t_pulse);
+    auto figures = read_figures(arguments.get("codes"));
+    Codes codes{};
+    for (int k = 0; k < kTaps; ++k) {
+        auto found = figures.find("w" + std::to_string(k));
+        if (found == figures.end()) throw std::runtime_error("no code w" + std::to_string(k));
+        codes[k] = static_cast<int>(found->second);
+    }
+    const std::vector<int> bits = read_bits(arguments.get("bits"));
+    const double t_end = t_pulse + static_cast<double>(bits.size()) * ui + kResponseSpan;
+    write_ascii_raw(arguments.get("out"), model.waveform(codes, bits, t_pulse, kGrid, t_end), kGrid);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    try {
+        Arguments arguments = parse(argc, argv);
+        if (arguments.command == "fit") return fit(arguments);
+        if (arguments.command == "wave") return wave(arguments);
+        throw std::runtime_error("unknown command " + arguments.command);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "hl_link: %s\n", error.what());
+        return 2;
+    }
+}
