@@ -2,6 +2,8 @@
 // hl_link.cpp  link model command line
 // ============================================================================
 #include "bit_sequence.hpp"
+#include "raw_file.hpp"
+#include "waveform.hpp"
 #include "code_fit.hpp"
 #include "ffe_model.hpp"
 
@@ -35,7 +37,7 @@ struct Arguments {
 };
 
 Arguments parse(int argc, char** argv) {
-    if (argc < 2) throw std::runtime_error("usage: hl_link fit|wave ...");
+    if (argc < 2) throw std::runtime_error("usage: hl_link fit|wave|fold ...");
     Arguments arguments;
     arguments.command = argv[1];
     for (int i = 2; i < argc; ++i) {
@@ -146,6 +148,30 @@ int wave(const Arguments& arguments) {
     return 0;
 }
 
+// Traces folded over two unit intervals around the eye centre, for plots.
+int fold(const Arguments& arguments) {
+    const RawFile raw = RawFile::read(arguments.get("raw"));
+    const double ui = number(arguments.get("ui"));
+    const double centre = number(arguments.get("centre-ps")) * 1e-12;
+    const double from = number(arguments.get("from"));
+    const double to = number(arguments.get("to"));
+    const auto& time = raw.time();
+    const auto& positive = raw.vector(arguments.get("pos"));
+    const auto& negative = raw.vector(arguments.get("neg"));
+    std::ofstream out(arguments.get("out"));
+    if (!out) throw std::runtime_error("cannot write " + arguments.get("out"));
+    out << "trace,offset_ps,volts\n";
+    const double first = centre + std::ceil((from - centre) / ui) * ui;
+    int trace = 0;
+    for (double t_centre = first; t_centre + ui <= to; t_centre += ui, ++trace)
+        for (double offset = -ui; offset <= ui + 1e-15; offset += 1e-12) {
+            const double t = t_centre + offset;
+            out << trace << ',' << offset * 1e12 << ','
+                << interpolate(time, positive, t) - interpolate(time, negative, t) << '\n';
+        }
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -153,6 +179,7 @@ int main(int argc, char** argv) {
         Arguments arguments = parse(argc, argv);
         if (arguments.command == "fit") return fit(arguments);
         if (arguments.command == "wave") return wave(arguments);
+        if (arguments.command == "fold") return fold(arguments);
         throw std::runtime_error("unknown command " + arguments.command);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "hl_link: %s\n", error.what());

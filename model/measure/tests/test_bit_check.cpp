@@ -274,7 +274,7 @@ BOOST_AUTO_TEST_CASE(checks_that_cannot_run_fail)
 // Bit 83 is inverted and word 14 holds a level 30 mV from vdd / 2.
 BOOST_AUTO_TEST_CASE(raw_file_from_ngspice)
 {
-    const RawFile raw = RawFile::read(HAIRLINE_CASES "/demux_words.rawfile");
+    const RawFile raw = RawFile::read(HAIRLINE_RAW_CASES "/demux_words.rawfile");
     const auto sent = read_bits(HAIRLINE_CASES "/prbs7_160.bits");
     const auto result = compare_bits(sample_words(raw, {kVdd, 0.05, 0.0}), sent, {16, 32, 0, 126});
     BOOST_TEST(result.latency_bits == 8);
@@ -283,6 +283,6 @@ BOOST_AUTO_TEST_CASE(raw_file_from_ngspice)
     BOOST_TEST(result.rejected_bits == 8u);
     BOOST_TEST(*result.first_error == 83u);
 
-    const RawFile missing = RawFile::read(HAIRLINE_CASES "/demux_words_no_q5.rawfile");
+    const RawFile missing = RawFile::read(HAIRLINE_RAW_CASES "/demux_words_no_q5.rawfile");
     BOOST_CHECK_THROW(sample_words(missing, {kVdd, 0.05, 0.0}), std::runtime_error);
 }

@@ -90,7 +90,7 @@ BOOST_AUTO_TEST_CASE(checks_that_cannot_run_fail)
 // rc_step.sp loads 0.7 V with 1 kOhm: 0.49 mW, so 39.2 fJ a bit at 80 ps.
 BOOST_AUTO_TEST_CASE(raw_file_from_ngspice)
 {
-    const RawFile raw = RawFile::read(HAIRLINE_CASES "/rc_step_binary.rawfile");
+    const RawFile raw = RawFile::read(HAIRLINE_RAW_CASES "/rc_step_binary.rawfile");
     for (const char* spec : {"v(vdd):i(vdd)", "0.7:i(vdd)", "vdd:vdd#branch"})
         BOOST_TEST(energy_per_bit_pj(raw.time(), {supply_from_raw(raw, spec)}, 0.0, 800e-12, kUi) == 0.0392,
                    tt::tolerance(1e-9));

@@ -230,7 +230,7 @@ BOOST_AUTO_TEST_CASE(worst_levels_in_both_orders)
 // from -38 to +40 ps about the centre at 1017 ps.
 BOOST_AUTO_TEST_CASE(raw_file_from_ngspice)
 {
-    const RawFile raw = RawFile::read(HAIRLINE_CASES "/eye_nrz.rawfile");
+    const RawFile raw = RawFile::read(HAIRLINE_RAW_CASES "/eye_nrz.rawfile");
     const auto& positive = raw.vector("v(sum_p)");
     const auto& negative = raw.vector("v(sum_n)");
     std::vector<double> differential(raw.points());

@@ -14,7 +14,7 @@ using namespace hairline;
 
 namespace {
 
-const std::string kCases = HAIRLINE_CASES;
+const std::string kCases = HAIRLINE_RAW_CASES;
 
 // Throws std::runtime_error whose message holds the given text.
 void check_fails(const std::string& file, const std::string& text)

@@ -1,17 +1,41 @@
 # Test cases
 
-These inputs are written by the project for the measurement tests under model/measure/tests. Raw files are ngspice 45 output, and they end in .rawfile rather than .raw because the repository ignores *.raw. Each generated file is listed below with the command that makes it, run in this folder.
+This folder holds the committed inputs of the measurement tests under model/measure/tests, which are three ngspice decks and one bit list. Raw files are never committed. The test measure.cases writes them at test time into measure/cases in the build tree, and every test that reads a raw file requires it as a CTest fixture (measure_cases).
 
-| file | generator |
+## 1. Committed files
+
+The committed files are listed below.
+
+| file | content |
 |---|---|
-| prbs7_160.bits | `hl_measure prbs7 --count 160 > prbs7_160.bits` (seed 0x7f) |
-| rc_step_binary.rawfile, rc_step_ascii.rawfile | `ngspice -b rc_step.sp` |
-| demux_words.rawfile, demux_words_no_q5.rawfile | `ngspice -b demux_words.sp` |
-| eye_nrz.rawfile | `ngspice -b eye_nrz.sp` |
+| prbs7_160.bits | first 160 bits of PRBS7 (seed 0x7f), made with `hl_measure prbs7 --count 160 > prbs7_160.bits` |
+| rc_step.sp | RC step and a resistive supply load |
+| demux_words.sp | demultiplexer outputs q0 to q7 and clk_word |
+| eye_nrz.sp | differential NRZ with one post-cursor |
 
 The PWL lists in demux_words.sp and eye_nrz.sp spell out prbs7_160.bits in the way that each deck's header describes, together with the expected results.
 
-The damaged copies below are byte edits of the two rc_step files, and each must make the reader fail.
+## 2. Simulated raw files
+
+measure.cases empties its folder and runs `ngspice -b deck.sp` there for each deck, with one thread. Each deck writes its own raw files with write commands in its control section. SPICE_USERINIT_DIR points at a folder holding a blank .spiceinit, because ngspice falls back to the .spiceinit in the working folder or in HOME when that folder has none.
+
+The simulated files are listed below.
+
+| file | deck | vectors and format |
+|---|---|---|
+| rc_step_binary.rawfile | rc_step.sp | all, binary |
+| rc_step_ascii.rawfile | rc_step.sp | all, ASCII |
+| demux_words.rawfile | demux_words.sp | v(q0) to v(q7) and v(clk_word), binary |
+| demux_words_no_q5.rawfile | demux_words.sp | as demux_words.rawfile without v(q5) |
+| eye_nrz.rawfile | eye_nrz.sp | all, binary |
+
+measure.cases fails if ngspice is not on PATH, exits with a non-zero status or leaves out a file, and the tests that need the files then fail with it. The Date line changes from run to run and no test reads it. The reader tests state the point counts of ngspice 45. Another release can place its time points differently and change them.
+
+## 3. Damaged copies
+
+After the simulation, measure.cases runs make_damaged_cases (model/measure/tests/make_damaged_cases.cpp), which writes byte edits of the two rc_step files. Each copy must make the reader fail. The program stops with an error when a cut or an edit does not land where it expects, so a changed ngspice output cannot give a copy that is not damaged.
+
+The damaged copies are listed below.
 
 | file | damage |
 |---|---|
@@ -21,7 +45,5 @@ The damaged copies below are byte edits of the two rc_step files, and each must 
 | rc_step_bad_header.rawfile | rc_step_binary.rawfile with `No. Points: 1l4` |
 | rc_step_extra_points.rawfile | rc_step_binary.rawfile stating 100 of its 114 points |
 | rc_step_missing_points.rawfile | rc_step_ascii.rawfile stating 120 points where it holds 114 |
-| rc_step_nan.rawfile | rc_step_binary.rawfile with v(out) of point 40 set to NaN |
+| rc_step_nan.rawfile | rc_step_binary.rawfile with v(out) of point 40 set to a quiet NaN |
 | rc_step_bad_number.rawfile | rc_step_ascii.rawfile with v(in) of point 50 written as `7.O00000000000001e-01` |
-
-Another ngspice release can place its time points differently, so a regenerated raw file may change the point count that the reader tests state.
