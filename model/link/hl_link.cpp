@@ -22,7 +22,7 @@ using namespace hairline;
 namespace {
 
 constexpr double kGrid = 1e-12;
-constexpr double kResponseSpan = 1.6e-9;
+constexpr double kResponseSpan = 1.25e-9;
 
 struct Arguments {
     std::string command;

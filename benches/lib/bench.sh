@@ -1,0 +1,154 @@
+# ============================================================================
+# bench.sh  shared deck writers for the FFE and lane benches
+# ============================================================================
+# Sourced by lane.sh. Decks are written and run in the current folder.
+
+line_delay_ps=50         # T line left in the deck after the bulk delay is taken out
+tx_level=0.3             # per side, Thevenin: 1.2 Vppd behind 2 x 50 ohm
+tx_edge_ps=20
+coupling_cap=220p        # off chip, 22 ns with the 100 ohm loop
+
+fail() { echo "error: $*" >&2; exit 1; }
+
+value() {
+  local name=$1 file=$2 found
+  found=$(awk -v n="$name" '$1 == n && $2 == "=" { print $3 }' "$file" | tail -n 1)
+  [[ -n $found ]] || fail "no '$name = ...' in $file"
+  echo "$found"
+}
+
+# ----------------------------------------------------------------------------
+# Code defaults (four taps, cursor alone)
+# ----------------------------------------------------------------------------
+w=(15 0 0 0)
+dly=32
+tap_en=1111
+sofs=0
+cal=0
+ofse=0
+ofso=0
+thr=0
+
+read_codes() {
+  local file=$1 k
+  for k in 0 1 2 3; do w[k]=$(value "w$k" "$file"); done
+  dly=$(value dly "$file")
+}
+
+# signed code -> sign bit then magnitude bits, MSB first
+sign_magnitude() {
+  local code=$1 width=$2 sign=0 magnitude=$1 bit
+  if (( code < 0 )); then sign=1; magnitude=$(( -code )); fi
+  (( magnitude < (1 << (width - 1)) )) || fail "code $code out of range"
+  printf '%d' "$sign"
+  for (( bit = width - 2; bit >= 0; bit-- )); do printf ' %d' $(( (magnitude >> bit) & 1 )); done
+}
+
+unsigned_bits() {
+  local code=$1 width=$2 bit
+  for (( bit = width - 1; bit >= 0; bit-- )); do printf '%d ' $(( (code >> bit) & 1 )); done
+}
+
+# static code buses as sources, one per bit
+bus_sources() {
+  local name=$1; shift
+  local bits=($*) width=$# index=0
+  for bit in "${bits[@]}"; do
+    echo "V${name}$(( width - 1 - index )) ${name}$(( width - 1 - index )) 0 {vdd*$bit}"
+    index=$(( index + 1 ))
+  done
+}
+
+code_sources() {
+  local k
+  for k in 0 1 2 3; do bus_sources "w${k}_" $(sign_magnitude "${w[k]}" 5); done
+  bus_sources dly $(unsigned_bits "$dly" 6)
+  bus_sources tap_en $(echo "$tap_en" | sed 's/./& /g')
+  bus_sources sofs $(sign_magnitude "$sofs" 6)
+  bus_sources ofse $(sign_magnitude "$ofse" 6)
+  bus_sources ofso $(sign_magnitude "$ofso" 6)
+  bus_sources thr $(sign_magnitude "$thr" 6)
+  echo "Vcal cal 0 {vdd*$cal}"
+}
+
+code_nets() {
+  echo "+ w0_4 w0_3 w0_2 w0_1 w0_0  w1_4 w1_3 w1_2 w1_1 w1_0"
+  echo "+ w2_4 w2_3 w2_2 w2_1 w2_0  w3_4 w3_3 w3_2 w3_1 w3_0"
+  echo "+ dly5 dly4 dly3 dly2 dly1 dly0  tap_en3 tap_en2 tap_en1 tap_en0"
+  echo "+ sofs5 sofs4 sofs3 sofs2 sofs1 sofs0"
+}
+
+# ----------------------------------------------------------------------------
+# Deck parts
+# ----------------------------------------------------------------------------
+deck_includes() {
+  cat <<END
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $root/spice/ffe.sp
+.include $root/spice/lane.sp
+.include $dir/channel_long.sp
+END
+}
+
+# Switched-off tails and a precharged StrongARM leave nodes with no DC path;
+# 10 Gohm to ground gives them one without loading any signal.
+supplies() {
+  cat <<END
+.options rshunt=1e10
+Vdd    vdd   0 {vdd}
+Vbsup  vbsup 0 {vdd}
+Ibias  vbsup ibias_in 100u
+Rbias  vbsup ibias_in 1Meg
+Cbias  vbsup ibias_in 10f
+END
+}
+
+# per side: Thevenin source, 50 ohm, 200 fF pad, channel, coupling capacitor
+transmitter() {
+  local pwl_p=$1 pwl_n=$2
+  cat <<END
+Vtxp  txs_p 0 $pwl_p
+Vtxn  txs_n 0 $pwl_n
+Rtxp  txs_p txpad_p 50
+Rtxn  txs_n txpad_n 50
+Ctxp  txpad_p 0 200f
+Ctxn  txpad_n 0 200f
+xchp  txpad_p chout_p channel_long
+xchn  txpad_n chout_n channel_long
+Cacp  chout_p pad_p $coupling_cap
+Cacn  chout_n pad_n $coupling_cap
+END
+}
+
+# NRZ PWL from a bit file, edges centred on the bit boundaries, back to
+# zero differential after the last bit
+pwl() {
+  local bits=$1 sign=$2
+  awk -v t0="$tx_start_ps" -v ui="$ui_ps" -v e="$tx_edge_ps" -v a="$tx_level" -v s="$sign" '
+    BEGIN { level = 0; printf "PWL(0 0" }
+    { next_level = ($1 == 1 ? a : -a) * s
+      tb = t0 + (NR - 1) * ui
+      if (next_level != level) { printf " %gp %g %gp %g", tb - e / 2, level, tb + e / 2, next_level }
+      level = next_level }
+    END { tb = t0 + NR * ui
+          if (level != 0) printf " %gp %g %gp %g", tb - e / 2, level, tb + e / 2, 0
+          printf ")\n" }' "$bits"
+}
+
+# bench clock through 50 ohm, rising 50% crossing at first_ps
+bench_clock() {
+  local name=$1 first_ps=$2
+  local delay=$(awk -v f="$first_ps" -v e="$tx_edge_ps" 'BEGIN { print f - e / 2 }')
+  echo "V${name}s ${name}_s 0 PULSE(0 {vdd} ${delay}p ${tx_edge_ps}p ${tx_edge_ps}p $(( ui_ps - tx_edge_ps ))p $(( 2 * ui_ps ))p)"
+  echo "R${name}s ${name}_s ${name} 50"
+}
+
+run_spice() {
+  local deck=$1 base=${1%.sp}
+  ngspice -b "$deck" -r "$base.raw" >"$base.log" 2>&1 || fail "ngspice failed on $deck (see $dir/$base.log)"
+  if grep -Eiq '^(error|fatal)|simulation\(s\) aborted|timestep too small' "$base.log"; then
+    fail "ngspice reported an error on $deck (see $dir/$base.log)"
+  fi
+  [[ -s $base.raw ]] || fail "no raw file from $deck"
+}

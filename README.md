@@ -1,0 +1,64 @@
+# hairline-eq
+
+hairline-eq is a receiver lane for 12.5 Gb/s NRZ backplane links on line-card
+switch ASICs, designed at transistor level on the ASAP7 predictive FinFET kit at
+0.7 V. It terminates the line on chip, equalises it with a four-tap analog FIR
+filter whose taps are spaced by tunable active delay lines (20 to 40 ps), decides
+even and odd bits in two half-rate StrongARM slicers, and widens them in a CMOS
+1:8 demultiplexer to a word at 1.5625 GHz, which the logic widens to 16 bits at
+781.25 MHz. A C++ link model, built from block simulations at each corner, chooses
+the tap codes and the data-clock phase that the transistor lane then runs with.
+
+```
+             off-chip AC   rx_term
+ TX ── channel ──||──► pads ─┬───────────────────────────► VTGA0 ─┐
+                             └─► DL1 ─┬──────────────────► VTGA1 ─┤
+                                      └─► DL2 ─┬─────────► VTGA2 ─┤  sum_load
+                                               └─► DL3 ──► VTGA3 ─┴──┬───────────────┐
+                                                                     │               │
+              clk_d0, clk_d180 ─► clk_rx ──────────────► data slicers x2     monitor slicer
+                                                                     │
+                                                                demux 1:8 ──► q[7:0], clk_word (1.5625 GHz)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+Two commands cover normal use, from a fresh clone:
+
+| command | what it does |
+|---|---|
+| `make lane` | builds the C++ model and runs the whole lane on transistors at the typical corner (`signoff sim signoff/hairline.toml lane --corner tt`) |
+| `make test` | builds, runs the C++ unit tests, then `signoff run signoff/hairline.toml` whole, prints `signoff/pending` and fails on SIGNOFF FAIL |
+
+CI (`.ci/run`) installs the packages that the build uses and runs `make test`.
+
+## Tools
+
+The project needs ngspice 45 with the ASAP7 BSIM-CMG model, CMake, a C++17
+compiler, Eigen 3 and Boost (header-only Boost.Test), and the sign-off command
+`signoff`. `signoff` is the project's sign-off: only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+stands in `signoff/pending`, which lists every limit not yet met and every block,
+bench and fault not yet built, each with its reason.
+
+## Transmitter amplitude
+
+The specification's 600 mVppd is read as the swing into a matched 100 Ω load:
+the bench transmitter is a Thevenin source of 1.2 Vppd differential behind
+2 × 50 Ω, with 20 ps edges and a 200 fF pad on each side.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `spice/` | one leaf block a file, and the levels `ffe.sp` and `lane.sp` |
+| `benches/` | bench scripts and their deck writers |
+| `model/` | C++ channel, link model and measurement code with their tests |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tools/` | plot generators |
+| `tests/` | `cases/` (inputs written here), `fixtures/`, `faults/` |
+| `doc/` | datasheet, design review table, design failures, plots |
