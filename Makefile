@@ -41,8 +41,18 @@ test: unit signoff
 # ----------------------------------------------------------------------------
 # Plots
 # ----------------------------------------------------------------------------
+# Channel loss from the model. The lane eye plot is drawn from a lane run's
+# folder (make lane first).
+LANE_RUN := build/signoff/hairline.sim.lane/spec/lane/tt
+
 plots: model
-	python3 tools/plot_channel.py $(MODEL) doc/plots
+	$(MODEL)/channel/hl_channel response long $(BUILD)/long.csv
+	$(MODEL)/channel/hl_channel response short $(BUILD)/short.csv
+	python3 tools/plot_channel.py $(BUILD)/long.csv $(BUILD)/short.csv doc/plots/channel_loss.png
+	$(MODEL)/link/hl_link fold --raw $(LANE_RUN)/lane.raw --pos "v(xlane.sum_p)" --neg "v(xlane.sum_n)" \
+	  --ui 80e-12 --centre-ps $$(awk '$$1 == "eye_centre_ps" { print $$3 }' $(LANE_RUN)/eye.out) \
+	  --from 5.3e-9 --to 20.6e-9 --out $(BUILD)/lane_eye.csv
+	python3 tools/plot_eye.py $(BUILD)/lane_eye.csv "Data-slicer input, whole lane, tt (schematic)" doc/plots/lane_eye_tt.png
 
 clean:
 	rm -rf $(BUILD)

@@ -10,6 +10,7 @@ root=$PWD
 dir=${SIGNOFF_DIR:?}
 bin=$root/build/model
 source "$root/benches/lib/bench.sh"
+source "$root/benches/lib/runs.sh"
 
 ui=80e-12
 ui_ps=80

@@ -1,0 +1,173 @@
+==========================
+hairline-eq lane datasheet
+==========================
+
+1. Design
+=========
+
+hairline-eq receives 12.5 Gb/s NRZ from a backplane line. The line is AC coupled
+off chip and terminated on chip in 50 Ω per side. Three CML delay lines produce
+four copies of the input spaced by a tunable delay, and four variable tap-gain
+amplifiers (VTGAs) weight them and sum their currents into one load. The summing
+node feeds two StrongARM data slicers clocked on opposite 6.25 GHz phases and a
+monitor slicer. A CMOS 1:8 demultiplexer widens the even and odd decisions to an
+8-bit word at 1.5625 GHz. The design follows the receiver-side FIR equaliser of
+*A Reconfigurable 0.18-µm CMOS Equalizer IC with an Improved Tunable Delay-Line
+for 10-Gb/sec Backplane Serial I/O Links* (sections III.A to III.C), moved to a
+half-rate 12.5 Gb/s lane at 0.7 V.
+
+The tap codes and the data-clock phase are chosen by the C++ link model from
+block simulations made at the same corner. The lane has no clock recovery of its
+own: the bench moves its data clocks to the phase that the model reports, as a
+host would.
+
+2. Operating conditions
+=======================
+
+The lane is simulated at the corners below. Resistors and capacitors are ideal
+elements scaled by ``rscale`` and ``cscale``, and wire loads (0.15 fF on local
+nets, 2 fF on delay-line and summing nets) by ``cscale`` and ``wscale``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (°C)
+     - rscale, cscale
+   * - tt
+     - tt
+     - 0.700
+     - 25
+     - 1.00
+   * - ss_hot
+     - ss
+     - 0.665
+     - 125
+     - 1.15
+   * - ss_cold
+     - ss
+     - 0.665
+     - -40
+     - 1.15
+   * - ff_cold
+     - ff
+     - 0.735
+     - -40
+     - 0.85
+
+The transmitter is read as 600 mVppd into a matched 100 Ω load: a Thevenin
+source of 1.2 Vppd differential behind 2 × 50 Ω, with 20 ps edges and a 200 fF
+pad per side. The off-chip coupling capacitors are 220 pF per side, a time
+constant of 22 ns with the 100 Ω loop. The transmitter holds zero differential
+while the operating point is found.
+
+3. Ports
+========
+
+The lane level (``spice/lane.sp``) has the ports below. Codes are static CMOS
+levels. Buses are written most significant bit first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - pad_p, pad_n
+     - in
+     - line input, AC coupled off chip
+   * - clk_d0, clk_d180
+     - in
+     - 6.25 GHz data clocks, CMOS levels
+   * - clk_mon
+     - in
+     - monitor slicer clock (the monitor clock path is not yet part of the lane)
+   * - ibias_in
+     - in
+     - 100 µA reference current
+   * - rst
+     - in
+     - demultiplexer reset, active high
+   * - w0_[4:0] .. w3_[4:0]
+     - in
+     - tap weights, sign (bit 4, high is negative) and magnitude
+   * - dly[5:0]
+     - in
+     - tap spacing: switched loads (bits 5:4) and interpolation (bits 3:0)
+   * - tap_en[3:0]
+     - in
+     - tap enables, each switching a VTGA, the delay line that feeds it and its bleed leg
+   * - sofs[5:0]
+     - in
+     - summing-node offset current, sign and magnitude
+   * - cal, ofse[5:0], ofso[5:0]
+     - in
+     - slicer input short and the even and odd slicer offset trims
+   * - thr[5:0]
+     - in
+     - monitor threshold, sign and magnitude
+   * - q[7:0], clk_word
+     - out
+     - demultiplexed word (q0 oldest) and its 1.5625 GHz clock
+   * - mon_q
+     - out
+     - monitor slicer decision
+   * - vdd, vss
+     - supply
+     - 0.7 V supply and ground
+
+4. Blocks
+=========
+
+BLOCKS_SECTION
+
+5. Logic and monitor path
+=========================
+
+The training logic, the monitor clock path in the lane, and the benches that
+exercise them are not built yet. The rules below are part of their description
+and will be tested by the logic bench.
+
+* After every change of the monitor phase, the monitored bit index and the
+  capture edge are searched again before any count is used, because a phase step
+  delays the divide-by-four by up to a full lap of the eight phases. The link
+  model's monitor divider keeps its state across phase changes.
+* The data slicers' own sampling instant is found by comparing decisions with the
+  slicer trim and the monitor threshold offset by the same amount, to a level
+  that data transitions cross near the sampling instant. Agreement at threshold
+  zero is flat across an open eye and cannot locate it. Fine codes are matched to
+  the next phase the same way.
+* Sign-sign LMS takes samples with d(n) = +1 against +dLev and with d(n) = -1
+  against -dLev. The difference of the two error counts tracks the monitor zero,
+  and their sum adapts the weights, so an offset that appears only at full weight
+  is not taken for signal amplitude.
+
+6. Link model
+=============
+
+The model computes the summing-node waveform as the sum over taps of the tap
+weight times the tap's response to the channel pulse,
+y(t) = Σ\ :sub:`n` b\ :sub:`n` Σ\ :sub:`k` a\ :sub:`k`\ (w\ :sub:`k`) q\ :sub:`k`\ (t − nT),
+where q\ :sub:`k` is the summing-node response of the transistor FFE to one
+transmitted pulse through the long channel with tap k alone at code +15, and
+a\ :sub:`k`\ (w) is the weight table of the VTGA relative to code +15, measured
+at 100 MHz from pad to summing node. Both come from ngspice runs at the corner
+being signed off. The codes are fitted by least squares on the code grid at the
+best of three spacing codes, and the sampling instant is the fitted cursor
+instant. The bench clock is then placed so that the data slicers' measured
+sampling instant falls there. Eye height and width of the model and of the
+transistors are measured by the same C++ code on the same bits.
+
+The channel is a C++ RLGC ladder model with skin and dielectric loss and two
+connectors, cascaded as ABCD matrices with the transmitter, coupling capacitors
+and receiver input. ngspice sees a rational fit of the channel's S21 with its
+bulk delay taken out, followed by an ideal T line. In the lane deck the T line
+carries 50 ps in place of the full bulk delay, which shifts every waveform by a
+constant and saves 40 bits of simulation.
+
+7. Results
+==========
+
+RESULTS_SECTION
