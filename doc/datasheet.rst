@@ -121,7 +121,64 @@ levels. Buses are written most significant bit first.
 4. Blocks
 =========
 
-BLOCKS_SECTION
+Every leaf block is one subcircuit under ``spice/``, with the reason for each
+device size written beside it. The FFE level (``ffe.sp``) and the lane level
+(``lane.sp``) only instantiate and wire leaf blocks. The blocks and their main
+figures at tt are listed below. Currents include the 50 µA reference that each
+block sinks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Circuit
+     - Current at tt
+   * - rx_term
+     - 200 fF pads, gate-grounded NMOS and gate-high PMOS clamps, 50 Ω per side
+       to a common mode made as a ratio of vdd by a replica of the delay-line
+       load, decoupled by 2 pF
+     - 80 µA
+   * - delay_line
+     - two-stage slow path and one-stage fast path of degenerated CML cells,
+       interpolated by a binary current DAC (dly[3:0]), switched capacitors on
+       the slow nodes (dly[5:4]), PMOS bleeds, replica loops for common mode
+       and gain
+     - 1.23 mA
+   * - vtga
+     - degenerated Gilbert quad whose two tails are split by 30 gate-switched
+       unit sources (sign and magnitude), so the total tail current is the same
+       at every code
+     - 0.77 mA
+   * - sum_load
+     - 600 Ω loads, four bleed legs switched with tap_en, a common-mode loop on
+       four further bleed devices a side, and a ±200 mV offset current DAC
+     - 0.11 mA
+   * - slicer
+     - StrongARM with an input short for calibration, a current trim into the
+       integrating nodes (±120 mV in 4 mV steps) and an SR latch
+     - see section 7
+   * - monitor_slicer
+     - the data slicer with a ±150 mV threshold DAC in place of the trim
+     - see section 7
+   * - clk_rx
+     - CMOS receiver and buffer for one bench clock
+     - see section 7
+   * - demux
+     - TSPC shift registers for the even and odd streams, a divide-by-four word
+       clock and an output register
+     - see section 7
+   * - bias
+     - stacked, degenerated mirrors sourcing 50 µA into each of nine outputs
+     - 0.56 mA
+   * - phase_mux, fine_delay, monitor_clk
+     - monitor clock path: 8:1 phase mux, 16-code switched-load delay, and a
+       divide-by-four enable clocked ahead of the fine delay with an edge gate
+       and a capture flop
+     - 0.19 mA together
+
+The monitor clock path is designed and characterised by the monitor bench, but
+the lane level does not yet contain it: the monitor slicer is a load on the
+summing node with its clock held by the bench.
 
 5. Logic and monitor path
 =========================

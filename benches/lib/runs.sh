@@ -109,7 +109,8 @@ weight_tables() {
     echo ".endc"
     echo ".end"
   } >weights.sp
-  ngspice -b weights.sp >weights.log 2>&1 || fail "ngspice failed on weights.sp"
+  ngspice -b weights.sp >weights.log 2>weights.err || fail "ngspice failed on weights.sp"
+  cat weights.err >>weights.log
   grep -Eiq '^(error|fatal)' weights.log && fail "ngspice reported an error on weights.sp"
   awk '$1 == "weight" { gain[n++] = $2 }
        END { if (n != 31) exit 1
@@ -165,8 +166,8 @@ ffe_operating_point() {
     echo ".endc"
     echo ".end"
   } >"op_$name.sp"
-  ngspice -b "op_$name.sp" >"op_$name.log" 2>&1 || fail "ngspice failed on op_$name.sp"
-  grep -Eiq '^(error|fatal)' "op_$name.log" && fail "ngspice reported an error on op_$name.sp"
+  ngspice -b "op_$name.sp" >"op_$name.log" 2>"op_$name.err" || fail "ngspice failed on op_$name.sp"
+  grep -Eiq '^(error|fatal)' "op_$name.err" "op_$name.log" && fail "ngspice reported an error on op_$name.sp"
   awk -v n="$name" '$1 == "cursor_gain" || $1 == "ffe_current" || $1 == "sum_cm" { print $1 "_" n, "=", $2 }' "op_$name.log" >"op_$name.out"
   [[ $(wc -l <"op_$name.out") -eq 3 ]] || fail "operating point $name incomplete"
   cat "op_$name.out"
@@ -190,6 +191,7 @@ run_ffe() {
   } >ffe.sp
   run_spice ffe.sp
   measure_eye ffe.raw "v(sum_p)" "v(sum_n)" ffe.bits eye
+  cat eye.out
 
   local saved=("${w[@]}")
   w=(15 0 0 0)
@@ -210,7 +212,6 @@ measure_eye() {
   "$bin/measure/hl_measure" eye "$raw" --pos "$pos" --neg "$neg" --ui "$ui" --bits "$bits" \
     --from "$(( tx_start_ps + settle_bits * ui_ps ))e-12" \
     --to "$(( tx_start_ps + count * ui_ps ))e-12" >"$prefix.out" || fail "eye measurement failed on $raw"
-  cat "$prefix.out"
 }
 
 # ----------------------------------------------------------------------------
@@ -245,10 +246,16 @@ run_lane() {
   } >lane.sp
   run_spice lane.sp
 
-  "$bin/measure/hl_measure" bits lane.raw --bits lane.bits --settle-bits "$settle_bits" \
+  "$bin/measure/hl_measure" bits lane.raw --bits lane.bits --settle-bits "$settle_bits" --latency-min -40 --latency-max 80 \
     --vdd "$SIGNOFF_VDD" >bits.out || fail "bit comparison failed"
   cat bits.out
   measure_eye lane.raw "v(xlane.sum_p)" "v(xlane.sum_n)" lane.bits eye
+  cat eye.out
+
+  # distance from the transistor eye centre to the data slicers' decision
+  awk -v c="$clock_ps" -v s="$sampling_ps" -v u="$ui_ps" '$1 == "eye_centre_ps" {
+        d = c + s - $3; while (d >= u / 2) d -= u; while (d < -u / 2) d += u
+        printf "centre_offset_ps = %.1f\n", d }' eye.out
   "$bin/measure/hl_measure" energy lane.raw --supply "$SIGNOFF_VDD:i(vdd)" --supply "$SIGNOFF_VDD:i(vbsup)" \
     --from "$(( tx_start_ps + settle_bits * ui_ps ))e-12" --to "$(( tx_start_ps + lane_bits * ui_ps ))e-12" \
     --ui "$ui" >energy.out || fail "energy measurement failed"
