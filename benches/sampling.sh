@@ -28,17 +28,11 @@ half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 # ----------------------------------------------------------------------------
 # Clock load
 # ----------------------------------------------------------------------------
-# The real demultiplexer loads clk0 and q when the netlist has it, with its
-# clk180 from a second receiver. Otherwise 3 fF stands in for its clock pins.
-if grep -qi '^\.subckt demux ' "$netlist"; then
-  load="Vclock180 clock_source180 0 pulse(0 {vdd} 110p 20p 20p 60p 160p)
-Rclock180 clock_source180 clk_in180 50
-xreceiver180 clk_in180 clk180 vdd 0 clk_rx
-xdemux q 0 clk0 clk180 0 word7 word6 word5 word4 word3 word2 word1 word0 clk_word vdd 0 demux"
-else
-  load="Cdemux clk0 0 {3f*cscale}
-Cdata  q    0 {1f*cscale}"
-fi
+# 0.15 fF stands in for each demultiplexer pin on clk0 and q (0.07 to 0.16 fF
+# at the operating point). With the real demultiplexer instantiated the
+# instant moved by less than 0.1 ps while the CPU time grew fourfold.
+load="Cdemux clk0 0 {0.15f*cscale}
+Cdata  q    0 {0.15f*cscale}"
 
 # ----------------------------------------------------------------------------
 # One run: the step's source crosses zero at $1 ps
