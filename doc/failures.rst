@@ -128,3 +128,45 @@ its cause and its fix. Entries are added in the order they were met.
    measure, and treated the missing clock-to-q of a late step as a failed run.
    The measure now compares the two nodes, and only the early run must produce
    a clock-to-q.
+
+5. Slicers and clock receiver
+=============================
+
+5.1 Operating point at -40 °C
+   Every slicer deck returned NaN on every node at -40 °C, because BSIM-CMG
+   internal nodes and stacks of off devices have no DC path. KLU and gmin
+   options did not help. ``rshunt`` of 10 GΩ fixes it, as in 4.2.
+
+5.2 Input switches
+   In the first cut the gate and source pins of the input switches were
+   swapped, leaving the comparator gates floating. The pin order was fixed.
+
+5.3 Hysteresis of 6 mV
+   The NAND SR latch loaded the StrongARM outputs with a gate load that
+   followed the stored bit. Inverters now isolate the outputs, and a NOR latch
+   follows. Hysteresis is under 0.1 mV.
+
+5.4 Precharge of the middle nodes
+   The middle nodes did not precharge completely within the 80 ps low phase.
+   4-fin SLVT reset devices fix it.
+
+5.5 Trim legs
+   Legs biased at 0.4 V gave only 2 mV full scale, because they starve while the
+   tail is still high. Series-switched legs left charge on floating nodes, so
+   code 0 was 4.7 mV off and idle legs conducted in reverse. Symmetric levels
+   taken from vdd spread the LSB by 20 to 30 % over corners. The trim now uses
+   gate-switched legs beside the input pair, held by small capacitors, with
+   levels hung one-sided below the input common mode, and the LSB spread is
+   -10 % to +3 %.
+
+5.6 Trim and threshold range at ss_cold (budget not met)
+   The data-slicer trim reaches ±108.5 mV at ss_cold against ±120 mV, and the
+   monitor threshold ±135.8 mV against ±150 mV. The legs are about 9 % weaker at
+   the lower supply, and the LSB must stay at 4 mV or less at ff_cold. A seventh
+   bit, or a step that scales with the supply, would close it.
+
+5.7 Calibration offset
+   With the first cal wiring one comparator gate recovered from the clock kick
+   through two switches and the other through one, an offset of more than 11 mV
+   in cal mode alone. Both gates are now taken from the common mode of in_p and
+   in_n through equal switches.

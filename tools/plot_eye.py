@@ -28,7 +28,7 @@ def main():
     if not traces:
         sys.exit(f"{source}: no traces")
 
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=72)
     for offsets, millivolts in traces.values():
         axes.plot(offsets, millivolts, color="tab:blue", linewidth=0.6, alpha=0.35)
     axes.axvline(0.0, color="grey", linestyle=":", linewidth=0.8)

@@ -23,7 +23,25 @@ the tap codes and the data-clock phase that the transistor lane then runs with.
 
 ## Results
 
-RESULTS_TABLE
+The table gives the main figures at the typical corner. Each names the run
+that made it and whether it comes from the schematic (transistors in ngspice) or
+the link model. Figures at every corner are in the datasheet, section 7.
+
+| figure | value at tt | limit | source |
+|---|---|---|---|
+| PRBS7 errors over the long channel, whole lane | 0 of 144 bits counted | 0, 127 bits or more | schematic, `make lane` |
+| eye at the data-slicer input, whole lane | 58.5 mV, 0.85 UI | 40 mV, 0.30 UI (at ss) | schematic, `make lane` |
+| energy per bit, four taps, clock buffers included | 0.42 pJ/bit | 2.2 pJ/bit (1.5 stretch) | schematic, `make lane` |
+| model against transistors, eye height and width | 4.0 %, 1.4 % | 20 % | model and schematic, `make lane` |
+| trained codes (dly, w0 to w3) | 15, +15, +14, -15, -11 | | model, `make lane` |
+| tap delay, shortest and longest | 8.3 ps, 55.7 ps | 20 ps or less, 40 ps or more | schematic, delay bench |
+| tap weight, positive and negative | +0.97, -0.98 | ±0.75 | schematic, vtga bench |
+| compression at ±300 mV | 2.05 dB | 1 dB | schematic, vtga bench (not met) |
+| two-tap FFE current over four-tap | 0.47 | 0.55 | schematic, ffe bench |
+| monitor fine delay range, largest step, slips | 38.4 ps, 3.0 ps, 0 | 20 ps, 5 ps, 0 | schematic, monitor bench |
+
+The lane is signed off as SIGNOFF OPEN: the rows and parts not yet met or built
+are listed in `signoff/pending`.
 
 ## Commands
 
