@@ -33,7 +33,7 @@ deck_head() {
   echo "$1"
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
-  echo ".options method=gear"
+  echo ".options method=gear rshunt=1e10"
   echo "Vdd vdd 0 PWL(0 0 200p $vdd)"
   for (( i = 0; i < 8; i++ )); do
     clock_source "ph$i" $(( start_ps + 20 * i )) "$period_ps"
@@ -256,7 +256,7 @@ sweep_deck() {
       print ".save v(clk_mon) v(mon_bit)"
       print ".control"
       printf "stop when time > %dp\n", stop
-      printf "tran 1p %dp 0 5p uic\n", stop + 100
+      printf "tran 1p %dp 0 2p uic\n", stop + 100
       for (q = 0; q < nph; q++) for (f = 0; f < codes; f++) {
         k = 1
         for (s = 1; s <= nslot; s++) if (edge_at[s] <= sample[q, f]) k = s

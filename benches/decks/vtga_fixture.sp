@@ -60,4 +60,4 @@ Vsofs0      sofs0     0         0
 
 * rshunt keeps nodes that only switched-off devices reach defined, such as
 * the slicer tails with their clocks held low.
-.options klu method=gear rshunt=1e12
+.options klu method=gear rshunt=1e10
