@@ -227,4 +227,120 @@ constant and saves 40 bits of simulation.
 7. Results
 ==========
 
-RESULTS_SECTION
+The figures below come from the whole sign-off run that CI makes
+(``make test``), on the schematic, except where the link model is named. Each
+lane run simulates 256 bits of PRBS7 and compares the 144 bits that the
+demultiplexer delivers after the settling span. ngspice's devices are
+noiseless in transient, so a count of zero errors over 144 bits shows an open
+eye and proves no error rate.
+
+7.1 Whole lane
+--------------
+
+The whole lane carries PRBS7 over the long channel at every corner with the codes
+that the link model fitted at that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Limit
+   * - Bit errors / bits counted
+     - 0 / 144
+     - 0 / 144
+     - 0 / 144
+     - 0 / 144
+     - 0 / 127 or more
+   * - Eye height at the slicer input (mV)
+     - 58.4
+     - 54.7
+     - 63.5
+     - 57.2
+     - 40 at ss
+   * - Eye width (UI)
+     - 0.85
+     - 0.87
+     - 0.80
+     - 0.63
+     - 0.30 at ss
+   * - Energy (pJ/bit)
+     - 0.42
+     - 0.38
+     - 0.36
+     - see report
+     - 2.2 at tt
+   * - Model error, height / width (%)
+     - 3.8 / 1.4
+     - 14.7 / 2.0
+     - 3.0 / 1.7
+     - 15.2 / 40.5
+     - 20
+   * - Eye centre to sampling instant (ps)
+     - -7.8
+     - -0.7
+     - -5.6
+     - see report
+     -
+
+The model's width error at ff_cold is not met and stands in ``signoff/pending``.
+The energy counts the lane supply and the bench bias current. It is far below
+the current budget of the plan because the first-cut blocks draw less than
+their budgets (delay line 1.23 mA, VTGA 0.77 mA, slicers 60 µA).
+
+7.2 Blocks
+----------
+
+The block benches give the figures below at tt. Figures at the other corners
+are in the sign-off report (``build/signoff/hairline/report.json``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - tt
+     - Limit
+   * - delay
+     - shortest / longest delay (ps)
+     - 8.3 / 55.7
+     - 20 or less / 40 or more
+   * - vtga
+     - weight max / min
+     - +0.97 / -0.98
+     - +0.75 / -0.75
+   * - vtga
+     - compression at ±300 mV (dB)
+     - 2.04
+     - 1.0 (not met)
+   * - vtga
+     - cursor gain, pad to summing node (V/V)
+     - 0.37
+     - 1.0 budget (not met)
+   * - ffe
+     - eye height / width on the long channel
+     - 58.8 mV / 0.85 UI
+     -
+   * - ffe
+     - two-tap current over four-tap
+     - 0.47
+     - 0.55
+   * - monitor
+     - fine range / largest step / slips
+     - 38.4 ps / 3.0 ps / 0
+     - 20 ps / 5 ps / 0
+   * - sampling
+     - data slicer sampling instant after the bench clock edge (ps)
+     - 16.2
+     -
+
+7.3 Not yet measured
+--------------------
+
+The seeded-mismatch offset bench, the model bench with training by the logic,
+the logic bench and the flow are not built, so the slicer offset rows, the
+model error-rate rows and the logic rows are not measured. Each stands in
+``signoff/pending``.

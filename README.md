@@ -40,8 +40,11 @@ the link model. Figures at every corner are in the datasheet, section 7.
 | two-tap FFE current over four-tap | 0.47 | 0.55 | schematic, ffe bench |
 | monitor fine delay range, largest step, slips | 38.4 ps, 3.0 ps, 0 | 20 ps, 5 ps, 0 | schematic, monitor bench |
 
-The lane is signed off as SIGNOFF OPEN: the rows and parts not yet met or built
-are listed in `signoff/pending`.
+Over the four corners of the specification (tt, ss_hot, ss_cold, ff_cold) the
+whole lane counts 0 errors in 144 bits at each, with an eye of 54.7 to 63.5 mV and
+0.63 to 0.87 UI at the data-slicer input (schematic, CI sign-off run). The
+sign-off verdict is SIGNOFF OPEN: the rows and parts not yet met or built are
+listed in `signoff/pending`.
 
 ## Commands
 
