@@ -170,3 +170,40 @@ its cause and its fix. Entries are added in the order they were met.
    through two switches and the other through one, an offset of more than 11 mV
    in cal mode alone. Both gates are now taken from the common mode of in_p and
    in_n through equal switches.
+
+6. Demultiplexer
+================
+
+6.1 No operating point with TSPC flops
+   With LVT TSPC flops the operating point failed at tt, ss_cold and ff_cold,
+   because the dynamic nodes float on picoamps of leakage and drive gates. While
+   rst is high the internal clocks are now held low and every flop output is
+   cleared, and every device is SLVT. Clearing only the divider was not enough.
+   A deck that holds the demultiplexer must start with rst high.
+
+6.2 Sampling too early
+   With a two-inverter clock buffer the accepted data delay at tt was -45 to
+   +101 ps, leaving 31 ps at the slowest slicer clock-to-q. Three inverters and a
+   1.5 fF trim capacitor centre the window on 49 ps. One stage with a 3.5 fF trim
+   left the internal edge too slow and failed at ss_cold.
+
+6.3 Wrong words at ss_hot
+   Outputs held high drooped from 0.66 to 0.47 V when the clock fell, by charge
+   sharing with the node inside the pull-down stack. The clocked NMOS now sits
+   next to the output.
+
+6.4 Glitches at the clock edge
+   Outputs that should stay high dipped to about 0.30 V. A stronger pull-down of
+   the internal node and a 1-fin output pull-down in the shift register keep the
+   dips above 75 % of the supply at ss_cold. They are reduced, not removed.
+
+7. Link model
+=============
+
+7.1 Eye width at ff_cold (row model_eye_width_error, first attempt)
+   At ff_cold the transistor eye at the data-slicer input is 0.63 UI wide, and
+   the model's differs by 40.5 %, against 1.4 to 2.0 % at the other corners.
+   The height agrees within 15.2 %. The cause is not analysed yet. The model
+   superposes single-pulse tap responses, so an edge-dependent effect of the
+   fast corner (slicer kickback into the summing node or a compressing tap)
+   would be missed by it.
