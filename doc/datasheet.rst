@@ -287,6 +287,7 @@ that the link model fitted at that corner.
      -
 
 The model's width error at ff_cold is not met and stands in ``signoff/pending``.
+The energy and the eye-centre offset at ff_cold are in the sign-off report.
 The energy counts the lane supply and the bench bias current. It is far below
 the current budget of the plan because the first-cut blocks draw less than
 their budgets (delay line 1.23 mA, VTGA 0.77 mA, slicers 60 µA).

@@ -207,3 +207,18 @@ its cause and its fix. Entries are added in the order they were met.
    superposes single-pulse tap responses, so an edge-dependent effect of the
    fast corner (slicer kickback into the summing node or a compressing tap)
    would be missed by it.
+
+8. Bench numerics in the sign-off run
+=====================================
+
+8.1 VTGA bench aborts
+   After the final slicer netlist, the power-up transient of the vtga bench
+   stopped with 'timestep too small' at tt (node ibias_in) with rshunt of
+   1 TΩ. With 10 GΩ it runs at tt, ss_hot and ff_cold but stops at ss_cold. The
+   weight rows are not measured at ss_cold and stand in ``signoff/pending``.
+
+8.2 Monitor bench step
+   The monitor sweep with a 5 ps maximum step stopped with 'timestep too small'
+   at ff_cold. With 2 ps it completes at every corner, but reports 64 slips at
+   ss_cold, where the 5 ps run reported none. Whether the slips are real is not
+   yet known. The row stands in ``signoff/pending``.
