@@ -271,7 +271,7 @@ that the link model fitted at that corner.
      - 0.42
      - 0.38
      - 0.36
-     - see report
+     - 0.46
      - 2.2 at tt
    * - Model error, height / width (%)
      - 3.8 / 1.4
@@ -283,11 +283,10 @@ that the link model fitted at that corner.
      - -7.8
      - -0.7
      - -5.6
-     - see report
+     - 12.1
      -
 
 The model's width error at ff_cold is not met and stands in ``signoff/pending``.
-The energy and the eye-centre offset at ff_cold are in the sign-off report.
 The energy counts the lane supply and the bench bias current. It is far below
 the current budget of the plan because the first-cut blocks draw less than
 their budgets (delay line 1.23 mA, VTGA 0.77 mA, slicers 60 µA).
