@@ -12,8 +12,9 @@ netlist=${SIGNOFF_NETLIST:?}
 vdd=${SIGNOFF_VDD:?}
 
 settle_ns=60                   # power-up, the rx_term common mode settles with 10 ns
-plateau_ns=0.5                 # weight and compression states
-hold_ns=3                      # common-mode and headroom states
+plateau_ns=0.5                 # compression states
+weight_ns=2                    # weight states, see below
+hold_ns=3                      # common-mode and headroom states, first weight of a tap
 edge_ps=20                     # generator
 code_edge_ps=50                # weight bits, gentler on the solver
 tap_en_edge_ps=500             # lets the bias block follow the disabled taps
@@ -102,7 +103,11 @@ probe_count=$(awk '/probes$/ { print $2 }' probes.txt)
 # 500 ps on tap_en) and is sampled 1 ps before the next one.
 # Compression levels are +-10 mV, then 0.707 and 1 of two amplitudes that
 # bracket the pad peak, in an order that keeps each step small.
-awk -v settle="$settle_ns" -v plateau="$plateau_ns" -v hold="$hold_ns" \
+# A weight code step kicks the unit gate line in the VTGA, and 0.5 ns after
+# the step the weight can still be 0.5 LSB from its final value. Weight states
+# are therefore held 2 ns, and the jump from code 0 to -15 that opens each tap
+# is held 3 ns.
+awk -v settle="$settle_ns" -v plateau="$plateau_ns" -v weight="$weight_ns" -v hold="$hold_ns" \
     -v small="$small_v" -v peak="$peak_v" -v peak3="$peak_tap3_v" '
   function state(kind, tap, sign, magnitude, level, tap_mode, generator, span) {
     printf "%d %s %d %d %d %s %s %.6g %.6g %.6g\n", n++, kind, tap, sign, magnitude, level, tap_mode, generator, now, now + span - 0.001
@@ -113,7 +118,7 @@ awk -v settle="$settle_ns" -v plateau="$plateau_ns" -v hold="$hold_ns" \
     now = 0
     state("settle", 0, 0, 0, 0, "four", 0, settle)
     for (t = 0; t < 4; t++) for (c = -15; c <= 16; c++)
-      state("weight", t, c > 0 ? 0 : 1, c > 0 ? c - 1 : -c, 0, "four", 2 * small, plateau)
+      state("weight", t, c > 0 ? 0 : 1, c > 0 ? c - 1 : -c, 0, "four", 2 * small, c == -15 ? hold : weight)
     for (t = 0; t < 4; t++) for (s = 0; s < 2; s++) for (l = 1; l <= 12; l++) {
       a = (t == 3) ? peak3 : peak
       if (levels[l] == "s") generator = small
@@ -155,6 +160,7 @@ pwl() {
 # ----------------------------------------------------------------------------
 {
   echo "* vtga bench"
+  echo ".options num_threads=1"
   echo ".include $header"
   echo ".include $netlist"
   echo ".include $root/spice/ffe.sp"
@@ -194,6 +200,8 @@ awk -v stop="$stop_ns" 'END { if ($1 * 1e9 < stop * 0.999) exit 1 }' vtga_tran.d
 # sine coefficient is exact from eight points a cycle (0, +-0.707 and +-1 of
 # the amplitude) for a transfer curve of up to seventh order, and the dB
 # figure is interpolated between the two amplitudes.
+# The weight DNL is taken over codes -15 to +15 of each tap once with each
+# code 0 (sign bit clear and set), because the logic can present either.
 awk -v on="$on_current" -v tolerance="$monotonic_tolerance" -v peak="$peak_v" -v peak3="$peak_tap3_v" \
     -v two_tap_off="$(awk '/^let margin.*xvtga[23]\./ { sub(/margin/, "", $2); printf "%s ", $2 }' probes.txt)" '
   BEGIN {
@@ -214,6 +222,7 @@ awk -v on="$on_current" -v tolerance="$monotonic_tolerance" -v peak="$peak_v" -v
     }
     previous = $0
   }
+  function abs(x) { return x < 0 ? -x : x }
   function take(i, text,    f, pad, out, name, current, key, probe) {
     split(text, f)
     pad = f[col["pad_p"]] - f[col["pad_n"]]; out = f[col["sum_p"]] - f[col["sum_n"]]
@@ -252,6 +261,20 @@ awk -v on="$on_current" -v tolerance="$monotonic_tolerance" -v peak="$peak_v" -v
         if (weight_min == "" || low > weight_min) weight_min = low
       }
     }
+
+    for (t = 0; t < 4; t++) for (zero = 0; zero < 2; zero++) {
+      n = 0
+      for (m = 15; m >= 1; m--) code[++n] = gain[t, 1, m]
+      code[++n] = gain[t, zero, 0]
+      for (m = 1; m <= 15; m++) code[++n] = gain[t, 0, m]
+      mean = (code[n] - code[1]) / (n - 1)
+      if (!(mean > 0)) { print "error: no mean step on tap " t > "/dev/stderr"; exit 1 }
+      for (k = 2; k <= n; k++) {
+        step = (code[k] - code[k - 1]) / mean
+        if (dnl == "" || abs(step - 1) > dnl) dnl = abs(step - 1)
+      }
+    }
+
     for (t = 0; t < 4; t++) for (s = 0; s < 2; s++) {
       key = t SUBSEP s SUBSEP 15
       target = (t == 3) ? peak3 : peak
@@ -270,6 +293,7 @@ awk -v on="$on_current" -v tolerance="$monotonic_tolerance" -v peak="$peak_v" -v
     printf "weight_max = %.4f\n", weight_max
     printf "weight_min = %.4f\n", weight_min
     printf "monotonic_errors = %d\n", errors
+    printf "weight_dnl_lsb = %.3f\n", dnl
     printf "compression_db = %.3f\n", worst
     printf "cursor_gain = %.4f\n", cursor
     printf "sum_cm_four_mv = %.1f\n", cm_four * 1000

@@ -38,6 +38,13 @@ xeven       sum_p sum_n vss vss vss vss vss vss vss vss even_q even_qb vdd vss s
 xodd        sum_p sum_n vss vss vss vss vss vss vss vss odd_q odd_qb vdd vss slicer
 xmonitor    sum_p sum_n vss vss vss vss vss vss vss monitor_q monitor_qb vdd vss monitor_slicer
 
+* With their clocks low the slicers never decide, so from a zero start their
+* SR latches power up exactly balanced. The first differential step at the
+* summing node then sets all three regenerating from that balance point, and
+* ngspice stops there with 'timestep too small' at ss_cold. A start of 0.3 V
+* on q lets each latch settle high during the supply ramp instead.
+.ic v(even_q)=0.3 v(odd_q)=0.3 v(monitor_q)=0.3
+
 * ----------------------------------------------------------------------------
 * Fixed codes
 * ----------------------------------------------------------------------------
