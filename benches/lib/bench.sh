@@ -95,7 +95,7 @@ END
 # 10 Gohm to ground gives them one without loading any signal.
 supplies() {
   cat <<END
-.options rshunt=1e10
+.options rshunt=1e10 num_threads=1
 Vdd    vdd   0 {vdd}
 Vbsup  vbsup 0 {vdd}
 Ibias  vbsup ibias_in 100u
@@ -142,6 +142,26 @@ bench_clock() {
   local delay=$(awk -v f="$first_ps" -v e="$tx_edge_ps" 'BEGIN { print f - e / 2 }')
   echo "V${name}s ${name}_s 0 PULSE(0 {vdd} ${delay}p ${tx_edge_ps}p ${tx_edge_ps}p $(( ui_ps - tx_edge_ps ))p $(( 2 * ui_ps ))p)"
   echo "R${name}s ${name}_s ${name} 50"
+}
+
+# ----------------------------------------------------------------------------
+# Monitor phases and codes
+# ----------------------------------------------------------------------------
+# Eight monitor phases 20 ps apart behind 50 ohm, phase0 rising through half
+# the supply at first_ps. The edges (20 ps, 10 to 90 %) are smooth, so the
+# phases set no breakpoints, which keeps every deck with them affordable.
+monitor_phases() {
+  local first_ps=$1 i
+  for (( i = 0; i < 8; i++ )); do
+    echo "Bphase$i phase${i}_s 0 V={vdd}/2*(1+tanh(2.8*sin(2*pi*(time-$(( first_ps + 20 * i ))e-12)/$(( 2 * ui_ps ))e-12)))"
+    echo "Rphase$i phase${i}_s phase$i 50"
+  done
+}
+
+monitor_code_sources() {
+  bus_sources ph $(unsigned_bits "${mon_ph:-0}" 3)
+  bus_sources fine $(unsigned_bits "${mon_fine:-0}" 4)
+  echo "Vedge edge 0 {vdd*${mon_edge:-0}}"
 }
 
 run_spice() {

@@ -217,6 +217,8 @@ measure_eye() {
 # ----------------------------------------------------------------------------
 # Whole lane on transistors
 # ----------------------------------------------------------------------------
+# The monitor sits where the training left it (mon_ph, mon_fine, mon_edge and
+# thr), and phase0 crosses half the supply together with clk_d0.
 run_lane() {
   "$bin/measure/hl_measure" prbs7 --count "$lane_bits" >lane.bits
   {
@@ -227,20 +229,22 @@ run_lane() {
     code_sources
     bench_clock clk_d0 "$clock_ps"
     bench_clock clk_d180 "$(( clock_ps + ui_ps ))"
-    echo "Vclkmon clk_mon 0 0"
+    monitor_phases "$clock_ps"
+    monitor_code_sources
     echo "Vrsts rst_s 0 PWL(0 {vdd} 1n {vdd} 1.02n 0)"
     echo "Rrsts rst_s rst 50"
-    echo "xlane pad_p pad_n clk_d0 clk_d180 clk_mon ibias_in rst"
+    echo "xlane pad_p pad_n clk_d0 clk_d180"
+    echo "+ phase7 phase6 phase5 phase4 phase3 phase2 phase1 phase0 ibias_in rst"
     code_nets
     echo "+ cal ofse5 ofse4 ofse3 ofse2 ofse1 ofse0 ofso5 ofso4 ofso3 ofso2 ofso1 ofso0"
-    echo "+ thr5 thr4 thr3 thr2 thr1 thr0"
-    echo "+ q7 q6 q5 q4 q3 q2 q1 q0 clk_word mon_q vdd 0 lane"
+    echo "+ thr5 thr4 thr3 thr2 thr1 thr0 ph2 ph1 ph0 fine3 fine2 fine1 fine0 edge"
+    echo "+ q7 q6 q5 q4 q3 q2 q1 q0 clk_word mon_bit vdd 0 lane"
     local bit
     for bit in 0 1 2 3 4 5 6 7; do echo "Cq$bit q$bit 0 1f"; done
     echo "Cword clk_word 0 2f"
-    echo "Cmon mon_q 0 1f"
-    echo ".save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(clk_word)"
-    echo ".save v(xlane.sum_p) v(xlane.sum_n) i(vdd) i(vbsup)"
+    echo "Cbit mon_bit 0 1f"
+    echo ".save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(clk_word) v(mon_bit)"
+    echo ".save v(xlane.sum_p) v(xlane.sum_n) v(xlane.clk_mon) v(clk_d0) v(phase0) i(vdd) i(vbsup)"
     echo ".tran 1p $(( tx_start_ps + lane_bits * ui_ps + line_delay_ps ))p 0 2p"
     echo ".end"
   } >lane.sp
