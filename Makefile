@@ -7,7 +7,7 @@ MODEL   := $(BUILD)/model
 CONFIG  := signoff/hairline.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: all model unit lane signoff test plots clean
+.PHONY: all model unit lane signoff test plots clean rtl-lint rtl-reset rtl-smoke
 
 all: model
 
@@ -37,6 +37,39 @@ signoff: model
 	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 test: unit signoff
+
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+# rtl-lint holds the sources to verilator -Wall and to a Yosys synthesis that
+# fails on any latch or flop without reset. rtl-reset is the Icarus reset test.
+# rtl-smoke trains the logic on the behavioural lane in tb/smoke_tb.sv.
+RTL := rtl/hl_reset_sync.sv rtl/hl_word_capture.sv rtl/hl_measure.sv \
+       rtl/hl_sequencer.sv rtl/hl_prbs_checker.sv rtl/hl_regs.sv rtl/hl_logic.sv
+RTL_BUILD := $(BUILD)/rtl
+SMOKE_CASES ?= nominal twotap skip restart scan fulloffset calfail stuck weak timeout
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module hl_logic $(RTL)
+	mkdir -p $(RTL_BUILD)
+	yosys -q -l $(RTL_BUILD)/check.log -p "read_slang $(RTL) --top hl_logic; script rtl/check.ys"
+	@echo "rtl-lint: verilator and yosys clean"
+
+rtl-reset:
+	mkdir -p $(RTL_BUILD)
+	iverilog -g2012 -o $(RTL_BUILD)/reset_test.vvp $(RTL) tb/reset_test.sv
+	vvp -n $(RTL_BUILD)/reset_test.vvp > $(RTL_BUILD)/reset_test.log || { cat $(RTL_BUILD)/reset_test.log; exit 1; }
+	@cat $(RTL_BUILD)/reset_test.log
+	@grep -q '^reset_unknown_outputs = 0$$' $(RTL_BUILD)/reset_test.log
+
+rtl-smoke:
+	mkdir -p $(RTL_BUILD)
+	verilator --binary --timing -O2 -Wno-fatal -Wno-lint -Wno-style --top-module smoke_tb \
+	  -Mdir $(RTL_BUILD)/smoke -o smoke_tb $(RTL) tb/smoke_tb.sv > $(RTL_BUILD)/smoke_build.log
+	for name in $(SMOKE_CASES); do \
+	  $(RTL_BUILD)/smoke/smoke_tb +case=$$name > $(RTL_BUILD)/smoke_$$name.log || exit 1; \
+	  grep '^smoke_result' $(RTL_BUILD)/smoke_$$name.log; \
+	done
 
 # ----------------------------------------------------------------------------
 # Plots

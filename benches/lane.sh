@@ -1,11 +1,11 @@
 #!/usr/bin/env bash
 # ============================================================================
-# lane.sh  characterise, fit codes and run the FFE or whole lane
+# lane.sh  FFE bench, link-model training and whole-lane run
 # ============================================================================
-# Usage: bash benches/lane.sh ffe|lane   (from the project root, under signoff)
+# Usage: bash benches/lane.sh ffe|model|lane   (from the project root, under signoff)
 set -euo pipefail
 
-mode=${1:?mode ffe or lane}
+mode=${1:?mode ffe, model or lane}
 root=$PWD
 dir=${SIGNOFF_DIR:?}
 bin=$root/build/model
@@ -15,11 +15,16 @@ source "$root/benches/lib/runs.sh"
 ui=80e-12
 ui_ps=80
 tx_start_ps=200          # transmitter leaves zero differential here
-spacings=(15 31 47)     # slow path alone at three loads: about 18, 33 and 41 ps at tt
+spacings=(15 31 47)      # FFE bench: slow path alone at three loads, about 18, 33 and 41 ps at tt
 lane_bits=256
 settle_bits=64
+model_bits=1000000       # model bench
+lane_model_bits=100000   # the lane bench's own training run, a check of the codes only
+cdr_steps=3              # host moves of the data clock by EYE_CENTRE, at most
+model_clock_start_ps=200 # clk_d0 and monitor phase 0 in the model before any move
+train_seed=1
 
-for tool in channel/hl_channel link/hl_link measure/hl_measure; do
+for tool in channel/hl_channel link/hl_link measure/hl_measure train/hl_train; do
   [[ -x $bin/$tool ]] || fail "missing $bin/$tool: run make model"
 done
 cd "$dir"
@@ -34,34 +39,66 @@ sed -E 's/([Tt][Dd]=)[^ ]+/\1'"$line_delay_ps"'p/' channel_full.sp >channel_long
 echo "channel_bulk_delay_ps = $bulk_ps" >&2
 
 # ----------------------------------------------------------------------------
-# Sampling instant of the data slicers
+# FFE bench: least-squares and grid codes on characterised taps
 # ----------------------------------------------------------------------------
-bash "$root/benches/sampling.sh" "$dir/sampling" >sampling.out || fail "sampling characterisation failed"
-sampling_ps=$(value sampling_instant_ps sampling.out)
+if [[ $mode == ffe ]]; then
+  bash "$root/benches/sampling.sh" "$dir/sampling" >sampling.out || fail "sampling characterisation failed"
+  sampling_ps=$(value sampling_instant_ps sampling.out)
+  characterise_taps "${spacings[@]}"
+  weight_tables "${spacings[@]}"
+  "$bin/link/hl_link" fit --taps taps --spacings "$(IFS=,; echo "${spacings[*]}")" \
+    --ui "$ui" --pulse-start-ps "$tx_start_ps" >fit.out || fail "model fit failed"
+  cat fit.out
+  read_codes fit.out
+  centre_ps=$(value sample_time_ps fit.out)
+  clock_ps=$(awk -v c="$centre_ps" -v s="$sampling_ps" -v p=$((2 * ui_ps)) -v t="$tx_start_ps" \
+    'BEGIN { x = c + t - s; while (x > 300) x -= p; while (x < 140) x += p; printf "%.0f\n", x }')
+  echo "clock_phase_ps = $clock_ps"
+  echo "sampling_instant_ps = $sampling_ps"
+  run_ffe
+  exit 0
+fi
 
 # ----------------------------------------------------------------------------
-# Tap responses and weight tables
+# Characterisation and training by the logic on the link model
 # ----------------------------------------------------------------------------
-characterise_taps "${spacings[@]}"
-weight_tables "${spacings[@]}"
+bash "$root/benches/characterise.sh" "$dir/char" >characterise.out || fail "characterisation failed (see $dir/characterise.out)"
+sampling_ps=$(value sampling_instant_ps char/params.txt)
+
+bits=$model_bits
+[[ $mode == lane ]] && bits=$lane_model_bits
+"$bin/train/hl_train" --char char --channel long --taps 4 --seed "$train_seed" --bits "$bits" \
+  --data-clock-ps "$model_clock_start_ps" \
+  --cdr-steps "$cdr_steps" --out "$dir" >train.out 2>train.err || { cat train.out train.err >&2; fail "training on the link model failed"; }
+cat train.out
+
+if [[ $mode == model ]]; then
+  exit 0
+fi
+[[ $mode == lane ]] || fail "unknown mode $mode"
 
 # ----------------------------------------------------------------------------
-# Codes and data-clock phase from the model
+# Whole lane on the trained codes
 # ----------------------------------------------------------------------------
-"$bin/link/hl_link" fit --taps taps --spacings "$(IFS=,; echo "${spacings[*]}")" \
-  --ui "$ui" --pulse-start-ps "$tx_start_ps" >fit.out || fail "model fit failed"
-cat fit.out
-read_codes fit.out
-centre_ps=$(value sample_time_ps fit.out)
+read_trained_codes train.out
 
-# bench clock edge so that the slicer decides at the model's eye centre
-clock_ps=$(awk -v c="$centre_ps" -v s="$sampling_ps" -v p=$((2 * ui_ps)) -v t="$tx_start_ps" \
-  'BEGIN { x = c + t - s; while (x > 300) x -= p; while (x < 140) x += p; printf "%.0f\n", x }')
+# The model keeps the whole bulk delay of the line and starts its bits at the
+# characterisation's tx_start_ps, and the lane deck keeps line_delay_ps of it
+# and starts at its own tx_start_ps. Phases are kept modulo two UI, so each data
+# slicer decides at the same point of the bit pattern as in the model. The
+# monitor phases stay where the model had them, because its host moves only
+# the data clocks.
+model_start_ps=$(value tx_start_ps char/params.txt)
+model_clock_ps=$(awk '$1 ~ /^data_clock_ps(_[0-9]+)?$/ && $2 == "=" { x = $3 } END { print x }' train.out)
+[[ -n $model_clock_ps ]] || fail "no data_clock_ps in train.out"
+to_lane() {
+  awk -v t="$1" -v m="$model_start_ps" -v l="$tx_start_ps" -v b="$bulk_ps" -v d="$line_delay_ps" -v p=$((2 * ui_ps)) \
+    'BEGIN { x = t - m + l - b + d; while (x >= 300) x -= p; while (x < 140) x += p; printf "%.0f\n", x }'
+}
+clock_ps=$(to_lane "$model_clock_ps")
+monitor_ps=$(to_lane "$model_clock_start_ps")
 echo "clock_phase_ps = $clock_ps"
+echo "monitor_phase_ps = $monitor_ps"
 echo "sampling_instant_ps = $sampling_ps"
 
-case $mode in
-  ffe)  run_ffe ;;
-  lane) run_lane ;;
-  *)    fail "unknown mode $mode" ;;
-esac
+run_lane

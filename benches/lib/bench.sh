@@ -35,6 +35,21 @@ read_codes() {
   dly=$(value dly "$file")
 }
 
+# every code that the logic left, from the link model's training run
+read_trained_codes() {
+  local file=$1 enable
+  read_codes "$file"
+  enable=$(value tap_en "$file")
+  tap_en=$(( enable >> 3 & 1 ))$(( enable >> 2 & 1 ))$(( enable >> 1 & 1 ))$(( enable & 1 ))
+  sofs=$(value sofs "$file")
+  ofse=$(value ofs0 "$file")
+  ofso=$(value ofs1 "$file")
+  thr=$(value thr "$file")
+  mon_ph=$(value ph "$file")
+  mon_fine=$(value fine "$file")
+  mon_edge=$(value edge "$file")
+}
+
 # signed code -> sign bit then magnitude bits, MSB first
 sign_magnitude() {
   local code=$1 width=$2 sign=0 magnitude=$1 bit

@@ -218,7 +218,7 @@ measure_eye() {
 # Whole lane on transistors
 # ----------------------------------------------------------------------------
 # The monitor sits where the training left it (mon_ph, mon_fine, mon_edge and
-# thr), and phase0 crosses half the supply together with clk_d0.
+# thr), and phase0 crosses half the supply at monitor_ps, or with clk_d0.
 run_lane() {
   "$bin/measure/hl_measure" prbs7 --count "$lane_bits" >lane.bits
   {
@@ -229,7 +229,7 @@ run_lane() {
     code_sources
     bench_clock clk_d0 "$clock_ps"
     bench_clock clk_d180 "$(( clock_ps + ui_ps ))"
-    monitor_phases "$clock_ps"
+    monitor_phases "${monitor_ps:-$clock_ps}"
     monitor_code_sources
     echo "Vrsts rst_s 0 PWL(0 {vdd} 1n {vdd} 1.02n 0)"
     echo "Rrsts rst_s rst 50"
@@ -266,8 +266,9 @@ run_lane() {
   cat energy.out
 
   # model on the same bits and codes
-  "$bin/link/hl_link" wave --taps taps --spacing "$dly" --codes fit.out --bits lane.bits \
-    --ui "$ui" --pulse-start-ps "$tx_start_ps" --out model.raw || fail "model waveform failed"
+  "$bin/link/hl_link" wave --char char --channel long --line-delay-ps "$line_delay_ps" --spacing "$dly" \
+    --codes train.out --bits lane.bits --ui "$ui" --pulse-start-ps "$tx_start_ps" --out model.raw \
+    || fail "model waveform failed"
   measure_eye model.raw "v(sum_p)" "v(sum_n)" lane.bits model_eye
   awk '
     FILENAME == "eye.out"       { lane[$1] = $3 }

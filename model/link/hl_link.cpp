@@ -4,8 +4,11 @@
 #include "bit_sequence.hpp"
 #include "raw_file.hpp"
 #include "waveform.hpp"
+#include "channel_taps.hpp"
+#include "characterisation.hpp"
 #include "code_fit.hpp"
 #include "ffe_model.hpp"
+#include "pattern_eye.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -98,24 +101,35 @@ std::map<std::string, double> read_figures(const std::string& path) {
 int fit(const Arguments& arguments) {
     const double ui = number(arguments.get("ui"));
     const double t_pulse = number(arguments.get("pulse-start-ps")) * 1e-12;
+    const std::vector<int> pattern = prbs7_bits(127);
     FitResult best;
-    best.peak_eye = -1e9;
+    GridEye best_grid;
     for (int spacing : spacing_list(arguments.get("spacings"))) {
         FfeModel model = load_model(arguments.get("taps"), spacing, ui, t_pulse);
         FitResult result = fit_codes(model, 0.0, kResponseSpan - 4 * ui, 2e-12);
         result.spacing = spacing;
-        std::printf("spacing %2d: codes %3d %3d %3d %3d  cursor %.1f mV  peak eye %.1f mV at %.0f ps\n",
+        std::printf("spacing %2d: least squares %3d %3d %3d %3d  peak eye %.1f mV at %.0f ps\n",
                     spacing, result.codes[0], result.codes[1], result.codes[2], result.codes[3],
-                    result.cursor * 1e3, result.peak_eye * 1e3, result.sample_time * 1e12);
-        if (result.peak_eye > best.peak_eye) best = result;
+                    result.peak_eye * 1e3, result.sample_time * 1e12);
+
+        // The rounded least-squares codes can sit far from the best codes on a
+        // linear weight grid, so the codes used come from the grid search.
+        GridEye grid = best_grid_eye(model.taps, model.weights, kTaps, ui, 0.0, kResponseSpan - 4 * ui, 8e-12, pattern);
+        std::printf("spacing %2d: grid          %3d %3d %3d %3d  PRBS7 eye %.1f mV at %.0f ps\n",
+                    spacing, grid.codes[0], grid.codes[1], grid.codes[2], grid.codes[3],
+                    grid.eye * 1e3, grid.phase * 1e12);
+        if (grid.eye > best_grid.eye) {
+            best_grid = grid;
+            best = result;
+        }
     }
     std::printf("dly = %d\n", best.spacing);
-    for (int k = 0; k < kTaps; ++k) std::printf("w%d = %d\n", k, best.codes[k]);
+    for (int k = 0; k < kTaps; ++k) std::printf("w%d = %d\n", k, best_grid.codes[k]);
+    for (int k = 0; k < kTaps; ++k) std::printf("ls_code%d = %d\n", k, best.codes[k]);
     for (int k = 0; k < kTaps; ++k) std::printf("ls_weight%d = %.4f\n", k, best.continuous[k]);
-    std::printf("sample_time_ps = %.1f\n", best.sample_time * 1e12);
-    std::printf("model_cursor_mv = %.2f\n", best.cursor * 1e3);
-    std::printf("model_peak_eye_mv = %.2f\n", best.peak_eye * 1e3);
-    return best.peak_eye > 0 ? 0 : 3;
+    std::printf("sample_time_ps = %.1f\n", best_grid.phase * 1e12);
+    std::printf("model_eye_mv = %.2f\n", best_grid.eye * 1e3);
+    return best_grid.eye > 0 ? 0 : 3;
 }
 
 void write_ascii_raw(const std::string& path, const std::vector<double>& y, double dt) {
@@ -130,11 +144,36 @@ void write_ascii_raw(const std::string& path, const std::vector<double>& y, doub
     if (!out) throw std::runtime_error("write failed: " + path);
 }
 
+// Tap responses from a characterisation folder, carried through the channel.
+// The lane deck keeps line_delay of the channel's bulk delay, so the pulses
+// are moved earlier by the rest.
+FfeModel model_from_characterisation(const Arguments& arguments, int spacing, double line_delay) {
+    const Characterisation characterisation = read_characterisation(arguments.get("char"));
+    const ChannelModel channel = channel_for(arguments.get("channel"));
+    const ChannelTaps taps = channel_taps(characterisation, channel, response_length(channel));
+    const auto found = taps.find(spacing);
+    if (found == taps.end()) throw std::runtime_error("spacing " + std::to_string(spacing) + " not characterised");
+    const double advance = bulk_delay(channel) - line_delay;
+    FfeModel model;
+    model.ui = characterisation.ui();
+    model.weights = characterisation.weights;
+    for (int k = 0; k < kTaps; ++k) {
+        const TapResponse& full = found->second[k];
+        const auto skip = static_cast<std::size_t>(std::lround(advance / full.dt));
+        if (skip >= full.volts.size()) throw std::runtime_error("channel delay beyond the tap response");
+        model.taps[k].dt = full.dt;
+        model.taps[k].volts.assign(full.volts.begin() + static_cast<long>(skip), full.volts.end());
+    }
+    return model;
+}
+
 int wave(const Arguments& arguments) {
     const double ui = number(arguments.get("ui"));
     const double t_pulse = number(arguments.get("pulse-start-ps")) * 1e-12;
     const int spacing = static_cast<int>(number(arguments.get("spacing")));
-    FfeModel model = load_model(arguments.get("taps"), spacing, ui, t_pulse);
+    FfeModel model = arguments.options.count("char")
+                         ? model_from_characterisation(arguments, spacing, number(arguments.get("line-delay-ps")) * 1e-12)
+                         : load_model(arguments.get("taps"), spacing, ui, t_pulse);
     auto figures = read_figures(arguments.get("codes"));
     Codes codes{};
     for (int k = 0; k < kTaps; ++k) {

@@ -1,6 +1,6 @@
 # Test cases
 
-This folder holds the committed inputs of the measurement tests under model/measure/tests, which are three ngspice decks and one bit list. Raw files are never committed. The test measure.cases writes them at test time into measure/cases in the build tree, and every test that reads a raw file requires it as a CTest fixture (measure_cases).
+This folder holds the committed inputs of the measurement tests under model/measure/tests, which are three ngspice decks and one bit list, and the synthetic characterisation folder of the link-model tests (section 4). Raw files are never committed. The test measure.cases writes them at test time into measure/cases in the build tree, and every test that reads a raw file requires it as a CTest fixture (measure_cases).
 
 ## 1. Committed files
 
@@ -47,3 +47,18 @@ The damaged copies are listed below.
 | rc_step_missing_points.rawfile | rc_step_ascii.rawfile stating 120 points where it holds 114 |
 | rc_step_nan.rawfile | rc_step_binary.rawfile with v(out) of point 40 set to a quiet NaN |
 | rc_step_bad_number.rawfile | rc_step_ascii.rawfile with v(in) of point 50 written as `7.O00000000000001e-01` |
+
+## 4. Synthetic characterisation folder
+
+char_synthetic holds a synthetic characterisation folder for the link-model tests under model/link/tests and model/train/tests. It was not simulated. Its text files were typed in, and the tap responses are written at test time by the test link.char_case (model/link/tests/make_char_case.cpp) into link/char_synthetic in the build tree, which every test that reads the folder requires as a CTest fixture (char_case).
+
+The committed files are listed below.
+
+| file | content |
+|---|---|
+| params.txt | UI of 80 ps, pulse at 200 ps and a quarter of full amplitude, round-number LSBs, spacings 6, 22, 38, 54 and 63 |
+| spacing.txt | 19.5 to 41.0 ps over the five spacing codes |
+| weights.txt | 0.36 (c / 15) (1 - 0.08 (1 - \|c\| / 15)) for every tap and code c |
+| monitor.txt | 20 ph + 32 + 2.8 fine + 0.04 fine² ps, plus a fixed error of -0.7 to 0.9 ps for each phase |
+
+Each tap response is the direct bench path of the channel code (50 Ω source, 200 fF pads, coupling capacitor, no line) driven by the 1-UI pulse, passed through two 15 GHz poles, delayed by 12 ps plus k times the spacing's delay and scaled by 0.36, 0.34, 0.33 and 0.32 for taps 0 to 3, which puts the cursor through the long channel near that of the schematic FFE at tt. The summing node carries a static 3 mV that the reader must take off. The raw files are ASCII on a 2 ps grid and end 1.5 ns after the pulse.
