@@ -36,7 +36,7 @@ signoff: model
 	signoff run $(CONFIG) 2>&1 | tee $(BUILD)/signoff.log
 	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-test: unit signoff
+test: unit rtl-lint signoff
 
 # ----------------------------------------------------------------------------
 # Logic

@@ -81,9 +81,9 @@ levels. Buses are written most significant bit first.
    * - clk_d0, clk_d180
      - in
      - 6.25 GHz data clocks, CMOS levels
-   * - clk_mon
+   * - phase0 .. phase7
      - in
-     - monitor slicer clock (the monitor clock path is not yet part of the lane)
+     - eight 6.25 GHz monitor phases 20 ps apart, CMOS levels
    * - ibias_in
      - in
      - 100 µA reference current
@@ -108,12 +108,15 @@ levels. Buses are written most significant bit first.
    * - thr[5:0]
      - in
      - monitor threshold, sign and magnitude
+   * - ph[2:0], fine[3:0], edge
+     - in
+     - monitor phase, fine delay, and the clk_word edge that captures the monitor bit
    * - q[7:0], clk_word
      - out
      - demultiplexed word (q0 oldest) and its 1.5625 GHz clock
-   * - mon_q
+   * - mon_bit
      - out
-     - monitor slicer decision
+     - monitor decision held for clk_word, one per word
    * - vdd, vss
      - supply
      - 0.7 V supply and ground
@@ -145,10 +148,12 @@ block sinks.
        and gain
      - 1.23 mA
    * - vtga
-     - degenerated Gilbert quad whose two tails are split by 30 gate-switched
-       unit sources (sign and magnitude), so the total tail current is the same
-       at every code
-     - 0.77 mA
+     - four degenerated Gilbert cells, one per magnitude bit (8, 4, 2 and 1
+       units), each with its own tails. A set bit steers its whole cell to the
+       sign's pair and a clear bit splits it equally, so the weight is a sum of
+       equal unit transconductances and the tail current is the same at every
+       code
+     - 0.78 mA
    * - sum_load
      - 600 Ω loads, four bleed legs switched with tap_en, a common-mode loop on
        four further bleed devices a side, and a ±200 mV offset current DAC
@@ -176,9 +181,8 @@ block sinks.
        and a capture flop
      - 0.19 mA together
 
-The monitor clock path is designed and characterised by the monitor bench, but
-the lane level does not yet contain it: the monitor slicer is a load on the
-summing node with its clock held by the bench.
+The lane level contains the whole monitor clock path. Its eight phases come
+from the bench through 50 Ω with 20 ps edges, locked to the data clocks.
 
 5. Logic and monitor path
 =========================

@@ -173,9 +173,18 @@ monitor_phases() {
   done
 }
 
+# The phase and fine codes step in at 1 ns, after the operating point, because
+# the lane's operating point with a phase code other than 0 needed source
+# stepping at tt and failed at the start of the transient. The data path has
+# settled long before the first counted bit.
 monitor_code_sources() {
-  bus_sources ph $(unsigned_bits "${mon_ph:-0}" 3)
-  bus_sources fine $(unsigned_bits "${mon_fine:-0}" 4)
+  local bits bit index
+  bits=($(unsigned_bits "${mon_ph:-0}" 3) $(unsigned_bits "${mon_fine:-0}" 4))
+  local names=(ph2 ph1 ph0 fine3 fine2 fine1 fine0)
+  for (( index = 0; index < 7; index++ )); do
+    bit=${bits[index]}
+    echo "V${names[index]} ${names[index]} 0 PWL(0 0 1n 0 1.05n {vdd*$bit})"
+  done
   echo "Vedge edge 0 {vdd*${mon_edge:-0}}"
 }
 
