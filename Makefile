@@ -7,7 +7,7 @@ MODEL   := $(BUILD)/model
 CONFIG  := signoff/hairline.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: all model unit lane signoff test plots clean rtl-lint rtl-reset rtl-smoke
+.PHONY: all model unit lane model-tt signoff test plots clean rtl-lint rtl-reset rtl-smoke
 
 all: model
 
@@ -74,18 +74,27 @@ rtl-smoke:
 # ----------------------------------------------------------------------------
 # Plots
 # ----------------------------------------------------------------------------
-# Channel loss from the model. The lane eye plot is drawn from a lane run's
-# folder (make lane first).
-LANE_RUN := build/signoff/hairline.sim.lane/spec/lane/tt
+# Channel loss comes from the model. The lane eye is drawn from a lane run's
+# folder (make lane first), and the training trace and bathtub from a model
+# bench run's folder (make model-tt first). The generators run under Debian's
+# Python, for which python3-matplotlib is installed.
+PLOT_PYTHON := /usr/bin/python3
+LANE_RUN    := build/signoff/hairline.sim.lane/spec/lane/tt
+MODEL_RUN   := build/signoff/hairline.sim.model/spec/model/tt
+
+model-tt: model
+	signoff sim $(CONFIG) model --corner tt
 
 plots: model
 	$(MODEL)/channel/hl_channel response long $(BUILD)/long.csv
 	$(MODEL)/channel/hl_channel response short $(BUILD)/short.csv
-	python3 tools/plot_channel.py $(BUILD)/long.csv $(BUILD)/short.csv doc/plots/channel_loss.png
+	$(PLOT_PYTHON) tools/plot_channel.py $(BUILD)/long.csv $(BUILD)/short.csv doc/plots/channel_loss.png
 	$(MODEL)/link/hl_link fold --raw $(LANE_RUN)/lane.raw --pos "v(xlane.sum_p)" --neg "v(xlane.sum_n)" \
 	  --ui 80e-12 --centre-ps $$(awk '$$1 == "eye_centre_ps" { print $$3 }' $(LANE_RUN)/eye.out) \
 	  --from 5.3e-9 --to 20.6e-9 --out $(BUILD)/lane_eye.csv
-	python3 tools/plot_eye.py $(BUILD)/lane_eye.csv "Data-slicer input, whole lane, tt (schematic)" doc/plots/lane_eye_tt.png
+	$(PLOT_PYTHON) tools/plot_eye.py $(BUILD)/lane_eye.csv "Data-slicer input, whole lane, tt (schematic)" doc/plots/lane_eye_tt.png
+	$(PLOT_PYTHON) tools/plot_training.py $(MODEL_RUN)/training_long.csv "Training on the long channel, tt (model)" doc/plots/training_tt.png
+	$(PLOT_PYTHON) tools/plot_bathtub.py $(MODEL_RUN)/bathtub_long.csv "Bathtub of the trained codes, long channel, tt (model estimate)" doc/plots/bathtub_tt.png
 
 clean:
 	rm -rf $(BUILD)

@@ -65,9 +65,12 @@ fi
 bash "$root/benches/characterise.sh" "$dir/char" >characterise.out || fail "characterisation failed (see $dir/characterise.out)"
 sampling_ps=$(value sampling_instant_ps char/params.txt)
 
-bits=$model_bits
-[[ $mode == lane ]] && bits=$lane_model_bits
-"$bin/train/hl_train" --char char --channel long --taps 4 --seed "$train_seed" --bits "$bits" \
+# The model bench draws random offsets for the slicers and the summing node, so
+# the calibration has work to do. The transistor lane has no mismatch, so the
+# lane bench trains the model with none, and its trims then fit the transistors.
+train_options=(--bits "$model_bits")
+[[ $mode == lane ]] && train_options=(--bits "$lane_model_bits" --slicer-sigma-mv 0 --ffe-sigma-mv 0)
+"$bin/train/hl_train" --char char --channel long --taps 4 --seed "$train_seed" "${train_options[@]}" \
   --data-clock-ps "$model_clock_start_ps" \
   --cdr-steps "$cdr_steps" --out "$dir" >train.out 2>train.err || { cat train.out train.err >&2; fail "training on the link model failed"; }
 cat train.out

@@ -16,10 +16,13 @@ monitor slicer. A CMOS 1:8 demultiplexer widens the even and odd decisions to an
 for 10-Gb/sec Backplane Serial I/O Links* (sections III.A to III.C), moved to a
 half-rate 12.5 Gb/s lane at 0.7 V.
 
-The tap codes and the data-clock phase are chosen by the C++ link model from
-block simulations made at the same corner. The lane has no clock recovery of its
-own: the bench moves its data clocks to the phase that the model reports, as a
-host would.
+The training logic sets every code of the lane: slicer trims, the summing-node
+offset, the monitor position and threshold, the tap spacing and the tap weights.
+It is verified bit by bit around a C++ link model built from block simulations at
+each corner, and the transistor lane then runs with the codes that the logic
+found there. The lane has no clock recovery of its own: the logic reports the eye
+centre against the data slicers' own instant, and the bench moves its data clocks
+by that amount, as a host would.
 
 2. Operating conditions
 =======================
@@ -184,49 +187,231 @@ block sinks.
 The lane level contains the whole monitor clock path. Its eight phases come
 from the bench through 50 Ω with 20 ps edges, locked to the data clocks.
 
-5. Logic and monitor path
-=========================
+5. Logic
+========
 
-The training logic, the monitor clock path in the lane, and the benches that
-exercise them are not built yet. The rules below are part of their description
-and will be tested by the logic bench.
+The training logic (``rtl/``, top ``hl_logic``) is synthesisable SystemVerilog in
+two clock domains. clk_word (1.5625 GHz) carries only the 8:16 step and the
+monitor bit. clk_div (781.25 MHz, clk_word divided by two with coinciding
+rising edges) carries everything else. Every flop has an asynchronous reset,
+released synchronously in each domain.
 
-* After every change of the monitor phase, the monitored bit index and the
-  capture edge are searched again before any count is used, because a phase step
-  delays the divide-by-four by up to a full lap of the eight phases. The link
-  model's monitor divider keeps its state across phase changes.
-* The data slicers' own sampling instant is found by comparing decisions with the
-  slicer trim and the monitor threshold offset by the same amount, to a level
-  that data transitions cross near the sampling instant. Agreement at threshold
-  zero is flat across an open eye and cannot locate it. Fine codes are matched to
-  the next phase the same way.
-* Sign-sign LMS takes samples with d(n) = +1 against +dLev and with d(n) = -1
-  against -dLev. The difference of the two error counts tracks the monitor zero,
-  and their sum adapts the weights, so an offset that appears only at full weight
-  is not taken for signal amplitude.
+5.1 Ports
+---------
+
+The ports of ``hl_logic`` are listed below. Code outputs are registered and
+static between steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Description
+   * - clk_word, clk_div, rst_n
+     - in
+     - 1 each
+     - word clock, its half-rate clock, asynchronous reset (active low)
+   * - q, mon_bit
+     - in
+     - 8, 1
+     - demultiplexed word (q[0] oldest) and the captured monitor bit
+   * - word, word_valid
+     - out
+     - 16, 1
+     - received word at clk_div (word[0] oldest); even bits come from data
+       slicer 0, odd bits from slicer 1
+   * - w0 .. w3
+     - out
+     - 5 each
+     - tap weights, sign (bit 4, high is negative) and magnitude
+   * - tap_en, dly
+     - out
+     - 4, 6
+     - tap enables (1111, or 0011 in two-tap mode) and tap spacing
+   * - sofs, cal, ofs0, ofs1, thr
+     - out
+     - 6, 1, 6, 6, 6
+     - summing-node offset, slicer input short, slicer trims, monitor threshold,
+       each signed code as sign and magnitude
+   * - ph, fine, mon_edge
+     - out
+     - 3, 4, 1
+     - monitor phase, fine delay and capture edge (0 rising, 1 falling)
+   * - done, fail
+     - out
+     - 1 each
+     - training ended normally, or on a flag
+   * - reg_addr, reg_wdata, reg_write, reg_rdata
+     - in, in, in, out
+     - 6, 16, 1, 16
+     - host bus at clk_div; read data is valid the cycle after the address
+
+A positive code of ofs0 or ofs1 makes that slicer decide 1 more often, a
+positive thr raises the monitor threshold, and a positive sofs raises the
+summing-node differential. The characterisation measures each step with its sign
+at every corner.
+
+5.2 Registers
+-------------
+
+The register map is given below. Counts are in clk_div cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Fields
+   * - 0x00
+     - CTRL
+     - rw
+     - 0 start (self-clearing), 1 two_tap, 2 scan_enable, 7:4 timeout_scale,
+       13:8 data_level (6), 15 skip_spacing
+   * - 0x01
+     - STATUS
+     - ro
+     - 4:0 state, 5 busy, 6 done, 7 fail, 11:8 cause, 15:12 cause detail
+   * - 0x02
+     - DLEV
+     - rw
+     - 5:0 first dLev (4); reads the current dLev
+   * - 0x03
+     - DLY_INIT
+     - rw
+     - 5:0 spacing during calibration and with skip_spacing (16)
+   * - 0x04 .. 0x0C
+     - W0 .. W3, DLY, TAP_EN, SOFS, OFS0, OFS1
+     - ro
+     - current codes
+   * - 0x0D
+     - THR
+     - ro
+     - 5:0 current threshold, 13:8 monitor zero
+   * - 0x0E
+     - MON
+     - ro
+     - 2:0 ph, 7:4 fine, 8 edge
+   * - 0x0F
+     - DATA_POS
+     - ro
+     - 4:0 scan position of the data instant, 12:8 of the eye centre
+   * - 0x10 .. 0x13
+     - BITS_LO, BITS_HI, ERRS_LO, ERRS_HI
+     - ro
+     - PRBS7 checker counts; reading 0x10 copies both 32-bit counters
+   * - 0x14
+     - EYE_CENTRE
+     - ro
+     - 7:0 signed offset of the eye centre from the data instant, in scan
+       positions (16 a UI)
+   * - 0x15
+     - EYE_OPEN
+     - ro
+     - 7:0 vertical opening in threshold codes, 15:8 horizontal in positions
+   * - 0x16, 0x17
+     - EYE_ADDR, EYE_DATA
+     - rw, ro
+     - eye map: 4:0 position; 5:0 upper and 13:8 lower boundary code
+   * - 0x18, 0x19
+     - SCAN_PT, SCAN_ERR
+     - rw, ro
+     - host scan point (4:0 position, 13:8 threshold) and its disagreements in
+       1024 samples (15 toggles with each result)
+   * - 0x1A, 0x1B
+     - TRAIN_ITER, PM_ALIGN
+     - ro
+     - LMS blocks of the last training; monitored-bit lag and edge of the
+       current phase
+   * - 0x1C .. 0x1F
+     - SPACING_A .. C, SPACING_COUNT
+     - rw
+     - up to six spacing codes for the search and their number
+   * - 0x20 .. 0x25
+     - SPACING_RESULT0 .. 5
+     - ro
+     - opening found at each spacing
+   * - 0x26, 0x27
+     - FINE_LO, FINE_HI
+     - ro
+     - fine code matched to the next phase, 4 bits a phase
+
+The cause codes are 1 CAL_FAIL of a slicer (detail: slicer), 2 CAL_FAIL of
+sofs, 3 CAL_FAIL of the monitor zero, 4 no PRBS7 alignment, 5 no monitor
+alignment, 6 DLEV_RANGE (detail bit 0 below the floor, bit 1 above the monitor
+range or no tap at full scale), 7 time-out (detail: state) and 8 no open eye at
+any spacing.
+
+5.3 Training sequence
+---------------------
+
+A start, a change of two_tap, or a host move of the data clock followed by a
+start runs the sequence below. Every state has a time-out, scaled by
+timeout_scale.
+
+1. Both slicers are trimmed with cal asserted, by binary search on a majority of
+   256 decisions a step. A trim at either end of its range sets CAL_FAIL.
+2. With every weight at code 0, sofs is searched against slicer 0. The monitor
+   zero is found after it, and a monitor that does not swing over the whole
+   threshold range is left to the step's time-out. A matched pair of trim and
+   threshold codes for the level-crossing searches is measured through sofs,
+   because the two steps differ by about 27 %.
+3. With w0 at +15 alone the received bits are correlated with all 127 PRBS7
+   alignments, and a local generator then supplies the sent bit d(n).
+4. The monitored-bit lag and the capture edge are found for each phase, and
+   again after every phase change, because a phase step can delay the
+   divide-by-four by up to a lap. Each phase's fine code that matches the next
+   phase is found by level crossing, and so is the data slicers' own instant.
+5. For each spacing code, P(k, j) is measured for every tap alone over lags -1
+   to 8 while the threshold steps through its range. Sign-sign LMS then moves
+   every tap one code a block against sign(Σ c(j) P(k, j)), with samples of
+   d(n) = 1 taken against +dLev and of d(n) = 0 against -dLev. dLev starts low
+   and rises until the first tap reaches full scale, that tap holds the scale,
+   and dLev then follows the held tap's own projected update. After a fixed
+   number of blocks each tap takes its mean code and then the neighbour that
+   opens the eye wider at the data instant.
+6. The eye is scanned at 32 positions by binary search on the threshold, and
+   the spacing with the largest opening is trained again.
+7. Each data slicer's trim is walked to errors on both sides and set to the
+   midpoint, and the monitor zero is re-centred from the eye map.
+8. DONE. The PRBS7 checker counts bits and errors on the 16-bit word, and the
+   host scan point runs when scan_enable is set.
+
+EYE_CENTRE tells the host how far to move the data clocks. The model bench
+moves them and trains again, up to three times, until it reads within one
+position.
 
 6. Link model
 =============
 
-The model computes the summing-node waveform as the sum over taps of the tap
-weight times the tap's response to the channel pulse,
-y(t) = Σ\ :sub:`n` b\ :sub:`n` Σ\ :sub:`k` a\ :sub:`k`\ (w\ :sub:`k`) q\ :sub:`k`\ (t − nT),
-where q\ :sub:`k` is the summing-node response of the transistor FFE to one
-transmitted pulse through the long channel with tap k alone at code +15, and
-a\ :sub:`k`\ (w) is the weight table of the VTGA relative to code +15, measured
-at 100 MHz from pad to summing node. Both come from ngspice runs at the corner
-being signed off. The codes are fitted by least squares on the code grid at the
-best of three spacing codes, and the sampling instant is the fitted cursor
-instant. The bench clock is then placed so that the data slicers' measured
-sampling instant falls there. Eye height and width of the model and of the
-transistors are measured by the same C++ code on the same bits.
+The model computes the summing-node waveform as
+y(t) = Σ\ :sub:`n` b\ :sub:`n` Σ\ :sub:`k` a\ :sub:`k`\ (w\ :sub:`k`) q\ :sub:`k`\ (t − nT) + v\ :sub:`sofs` + v\ :sub:`offset`,
+where a\ :sub:`k`\ (w) is the VTGA weight table relative to code +15 and
+q\ :sub:`k` is tap k's response to one transmitted pulse through the channel.
+The characterisation of each corner records every tap's response to a pulse
+from the bench transmitter wired straight to the pads (a quarter of the line
+amplitude, tap k alone at +15, at each of the spacing codes 11, 25, 28, 45 and
+61), and the channel is applied in C++:
+q\ :sub:`k` = IFFT[R\ :sub:`k` F\ :sub:`ch` / F\ :sub:`0`], with F\ :sub:`ch`
+the path through pads, channel and coupling capacitors and F\ :sub:`0` the same
+path with the line and connectors taken out. The same folder serves the long and
+short channels and an FR-4 trace of any length (``hl_train --channel fr4:INCHES``).
 
-The channel is a C++ RLGC ladder model with skin and dielectric loss and two
-connectors, cascaded as ABCD matrices with the transmitter, coupling capacitors
-and receiver input. ngspice sees a rational fit of the channel's S21 with its
-bulk delay taken out, followed by an ideal T line. In the lane deck the T line
-carries 50 ps in place of the full bulk delay, which shifts every waveform by a
-constant and saves 40 bits of simulation.
+Data slicers decide at the sampling instant measured at that corner, and the
+monitor at the instant measured for each phase and fine code, with the capture
+hazard of each clk_word edge. Decisions carry 2 mV rms Gaussian noise and
+0.01 UI rms Gaussian jitter from fixed seeds. The model bench draws offsets of
+10 mV rms for each slicer and 20 mV rms at the summing node, so calibration has
+work to do. The lane bench trains the model with no offsets, as its transistor
+lane has no mismatch. The Verilated logic runs one clk_div cycle per 16 bits and
+writes its codes back every cycle.
+
+The margin figure is a statistical-eye estimate from the PRBS7 levels of the
+trained codes with the stated noise and jitter, at an error rate of 1e-12. The
+best eye on the code grid is found by an exhaustive search with a pruning
+bound on the same model.
 
 7. Results
 ==========

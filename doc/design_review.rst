@@ -47,15 +47,17 @@ The first review produced twelve findings.
      - serious
      - dLev is a fixed register per mode, c(j) keeps its signed count and
        P(k, j) is accumulated over the whole threshold range.
-     - Not covered yet: the logic is not built (pending). The least-squares
-       fit of the link model is kept as the reference for the trained eye.
+     - model bench: ``trained_eye_ratio`` (trained eye over the best eye on
+       the code grid, project row) at every corner. The least-squares weights
+       are printed beside it for reference.
    * - R4
      - The one-in-four monitor gate timed by the word clock crosses a monitor
        clock edge in every phase sweep, so part of the eye map reads a runt.
      - serious
      - The divide-by-four enable is clocked by the selected phase ahead of the
        fine delay, and the capture edge is chosen per phase.
-     - Not covered yet: monitor clock path and monitor bench are pending.
+     - monitor bench: ``slips`` at every corner. logic bench: the monitor
+       alignment is searched per phase in every training case.
    * - R5
      - The model samples at the bench clock phase, while the slicers decide
        30 ps to 0.9 UI later.
@@ -82,7 +84,9 @@ The first review produced twelve findings.
      - moderate
      - Four fine bits, steps of 5 ps or less at ss_cold, range of 20 ps or
        more at ff_cold, and the logic matches fine codes to the next phase.
-     - Not covered yet: monitor bench pending.
+     - monitor bench: ``fine_range_ps`` and ``fine_step_max_ps`` at every
+       corner. The logic matches fine codes to the next phase in every
+       training.
    * - R9
      - Delay-line gain compounds through three lines and pushes tap 3 past its
        linear range or below its weight.
@@ -115,10 +119,8 @@ The first review produced twelve findings.
 ================================
 
 A second reading of the plan found three cases in the monitor path and the
-training sequence. Each holds for the plan as written. None of the parts is
-built yet, so each rule below is part of the description of the logic and
-monitor path (datasheet, section 5), and each case stands in
-``signoff/pending`` until its test exists.
+training sequence. Each holds for the plan as written, and each now has a case
+in the logic bench.
 
 .. list-table::
    :header-rows: 1
@@ -138,8 +140,7 @@ monitor path (datasheet, section 5), and each case stands in
      - Every phase change is followed by a new search of the bit index and
        capture edge before any count is used. The model's monitor divider
        keeps its state across phase changes.
-     - Not covered yet (pending): a logic-bench case that walks the phase a
-       full lap and back.
+     - logic bench: case ``monitor_phase_walk``.
    * - R14
      - With an open eye, every monitor position inside the eye agrees with the
        data slicers at threshold 0, so the data slicers' own sampling instant
@@ -148,8 +149,8 @@ monitor path (datasheet, section 5), and each case stands in
      - Decisions are compared with the slicer trim and monitor threshold
        offset equally to a level that data transitions cross near the
        sampling instant. Fine codes are matched the same way.
-     - Not covered yet (pending): a logic-bench case at several known data
-       clock offsets on the short channel.
+     - logic bench: case ``data_clock_offsets`` (a listed miss while it
+       fails, see ``signoff/pending``).
    * - R15
      - An input-pair offset of a VTGA cancels at weight code 0 and appears at
        full weight, so LMS using only d(n) = +1 samples halves the cursor and
@@ -158,4 +159,81 @@ monitor path (datasheet, section 5), and each case stands in
      - d(n) = -1 samples are taken against -dLev too. The difference of the
        two error counts tracks the monitor zero and their sum adapts the
        weights.
-     - Not covered yet (pending): an FFE offset case in the logic bench.
+     - logic bench: case ``vtga_offset_full_weight``.
+
+3. Review of the first lane and of the training plan
+====================================================
+
+The first transistor lane was read from its netlists and from a whole sign-off
+run, and the training plan was read against its measured figures. The table
+gives the repairs to the lane (F1 to F4) and the findings on the training plan
+(R16 to R19).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The VTGA weight is expansive in code (0.009 per code near 0, 0.095 from
+       code 14 to 15), so sign-sign LMS hunts by about 13 % of the cursor
+       around the top codes.
+     - serious
+     - One Gilbert cell per magnitude bit, each with its own tails and
+       degeneration, so the weight is a sum of equal unit transconductances.
+     - vtga bench: ``weight_dnl_lsb`` (project row, at most 0.5 LSB) at every
+       corner.
+   * - F2
+     - The vtga bench stops with 'timestep too small' at ss_cold, so three
+       binding rows are unmeasured there.
+     - serious
+     - The slicer latches of the fixture powered up balanced and regenerated at
+       the first weight step. Their outputs now start at a defined level.
+     - vtga bench: the weight rows at ss_cold.
+   * - F3
+     - The monitor clock path is not in the lane, so its kickback and its
+       energy are missing from every lane figure.
+     - serious
+     - phase_mux, fine_delay and monitor_clk are in lane.sp, fed by eight bench
+       phases through 50 Ω, with the monitor where the training left it.
+     - lane bench: every row, ``energy_pj_per_bit`` counts the monitor path.
+   * - F4
+     - ``monitor_slips`` reads 64 at ss_cold with a 2 ps step and 0 with 5 ps.
+     - serious
+     - A bench artefact: the timing run woke the divider one count apart from
+       the sweep. Both now share netlist, step and sources.
+     - monitor bench: ``slips`` at every corner.
+   * - R16
+     - Sign-sign LMS on lags -1 to 3 leaves the ISI of longer runs and settles
+       near a DC gain of 0.018 V/V.
+     - serious
+     - c(j) and P(k, j) span lags -1 to 8, and the trained eye is held to the
+       best eye on the code grid.
+     - model bench: ``trained_eye_ratio`` at every corner.
+   * - R17
+     - A fixed dLev sets the size of the equalised signal, so the spacing
+       search ranks eye-to-cursor ratios.
+     - serious
+     - The scale is pinned by the first tap to reach full scale. dLev then
+       moves with the held tap's own projected update, so the loop rests where
+       holding that tap at full scale is itself the optimum.
+     - model bench: ``spacing_choice_ratio`` (project row, at least 0.9) at
+       every corner, tt and ff_cold among them. logic bench: case
+       ``unreachable_dlev``.
+   * - R18
+     - A tap between two codes toggles every block, so training ends only on
+       its time-out.
+     - serious
+     - A fixed number of blocks is a normal exit, and each toggling tap takes
+       the code with the larger opening at the data instant.
+     - logic bench: ``startup_no_timeout`` over every normal start-up.
+   * - R19
+     - The monitor zero found before sofs takes in the FFE offset.
+     - serious
+     - The monitor zero is found after sofs, with every weight at 0, and again
+       whenever sofs changes.
+     - logic bench: case ``ffe_offset_monitor_zero`` with 45 mV at weight 0.

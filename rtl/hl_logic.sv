@@ -16,7 +16,7 @@ module hl_logic #(
     parameter int BLOCK_CYCLES    = 32,
     parameter int LMS_BLOCKS      = 128,
     parameter int TOGGLE_BLOCKS   = 16,
-    parameter int RAISE_BLOCKS    = 4,
+    parameter int RAISE_BLOCKS    = 8,
     parameter int POLISH_PASSES   = 2,
     parameter int EYE_CYCLES      = 64,
     parameter int RECENTRE_CYCLES = 16,

@@ -15,7 +15,7 @@ module hl_sequencer #(
     parameter int BLOCK_CYCLES    = 32,
     parameter int LMS_BLOCKS      = 128,
     parameter int TOGGLE_BLOCKS   = 16,
-    parameter int RAISE_BLOCKS    = 4,
+    parameter int RAISE_BLOCKS    = 8,
     parameter int POLISH_PASSES   = 2,
     parameter int EYE_CYCLES      = 64,
     parameter int RECENTRE_CYCLES = 16,
@@ -168,6 +168,8 @@ module hl_sequencer #(
     localparam logic [7:0]  BLOCKS       = 8'(LMS_BLOCKS - 1);
     localparam logic [7:0]  WINDOW_START = 8'(LMS_BLOCKS - TOGGLE_BLOCKS);
     localparam logic [2:0]  RAISE_LAST   = 3'(RAISE_BLOCKS - 1);
+    localparam logic [2:0]  LIMIT_HITS   = 3'd2;
+    localparam logic [2:0]  RAISE_QUICK  = 3'((RAISE_BLOCKS + 3) / 4 - 1);
     localparam logic [1:0]  LAST_PASS    = 2'(POLISH_PASSES - 1);
     localparam int          WINDOW_SHIFT = $clog2(TOGGLE_BLOCKS);
     localparam logic signed [9:0] WINDOW_HALF = 10'(TOGGLE_BLOCKS / 2);
@@ -239,6 +241,10 @@ module hl_sequencer #(
         if (value > 10'sd31)       return 7'sd31;
         else if (value < -10'sd31) return -7'sd31;
         else                       return 7'(value);
+    endfunction
+
+    function automatic logic [3:0] magnitude(input logic [5:0] code);
+        return ($signed(code) < 0) ? 4'(-code) : 4'(code);
     endfunction
 
     function automatic logic [5:0] window_mean(input logic [9:0] sum);
@@ -343,10 +349,13 @@ module hl_sequencer #(
     logic              dlev_flag;
     logic [1:0]        dlev_side;
     logic [2:0]        raise_count;
+    logic [2:0]        limit_hits;
     logic              vote_outward;
     logic              vote_inward;
     logic              pin_outward;
     logic              pinned_negative;
+    logic              raise_now;
+    logic [3:0]        largest_weight;
     logic [28:0]       pinned_projection;
     logic              pin_inward;
     logic [11:0]       err_a;
@@ -429,6 +438,8 @@ module hl_sequencer #(
 
     assign pulse_flat       = pulse;
     assign pinned_negative  = $signed(weight[pinned]) < 0;
+    assign raise_now        = (largest_weight >= 4'd10) ? raise_count >= RAISE_LAST
+                                                        : raise_count >= RAISE_QUICK;
     assign pinned_projection = projection[pinned];
     assign pin_outward      = pin_valid && (pinned_negative ? $signed(pinned_projection) > 0
                                                              : $signed(pinned_projection) < 0);
@@ -463,6 +474,13 @@ module hl_sequencer #(
             if (fine_match[k] < match_candidate)  below_count     = below_count + 3'd1;
             if (fine_match[k] <= match_candidate) not_above_count = not_above_count + 3'd1;
         end
+    end
+
+    // Largest tap magnitude after this block
+    always_comb begin
+        largest_weight = 4'd0;
+        for (int k = 0; k < 4; k++)
+            if (tap_en_r[k] && magnitude(weight_next[k]) > largest_weight) largest_weight = magnitude(weight_next[k]);
     end
 
     // One LSB against the sign of each projection, clamped to +-15
@@ -679,6 +697,7 @@ module hl_sequencer #(
             dlev_flag           <= 1'b0;
             dlev_side           <= 2'd0;
             raise_count         <= 3'd0;
+            limit_hits          <= 3'd0;
             vote_outward        <= 1'b0;
             vote_inward         <= 1'b0;
             err_a               <= 12'd0;
@@ -972,11 +991,20 @@ module hl_sequencer #(
                             end
                             5'd4: begin
                                 // The edge inside the latch hazard gives random
-                                // bits, so its swing over the whole range is small
-                                edge_r    <= (score_b - $signed({2'b00, mon_ones})) > score_a;
-                                sar_a     <= 6'd0;
-                                bit_index <= 3'd5;
-                                step      <= 5'd5;
+                                // bits, so its swing over the whole range is small.
+                                // A monitor that swings at neither edge is dead, not
+                                // out of range, so the step waits for it and ends on
+                                // its own time-out.
+                                if (score_a <= 0 && (score_b - $signed({2'b00, mon_ones})) <= 0) begin
+                                    step <= 5'd31;
+                                end else begin
+                                    edge_r    <= (score_b - $signed({2'b00, mon_ones})) > score_a;
+                                    sar_a     <= 6'd0;
+                                    bit_index <= 3'd5;
+                                    step      <= 5'd5;
+                                end
+                            end
+                            5'd31: begin
                             end
                             5'd5: begin
                                 trial_a <= sar_a | (6'd1 << bit_index);
@@ -1249,12 +1277,12 @@ module hl_sequencer #(
                     // --------------------------------------------------------
                     // Data slicers' instant by level crossing
                     // --------------------------------------------------------
-                    // Slicer trims and monitor threshold move by the same code,
-                    // so both decide against one level that data transitions
-                    // cross near the sampling instant. At threshold 0 the
-                    // agreement is flat across an open eye. The agreement can
-                    // still have a broad top on a slow waveform, so the instant
-                    // is the centre of the positions above half height.
+                    // Slicer trims and monitor threshold move by a matched pair
+                    // of offsets, so both decide against one level that data
+                    // transitions cross near the sampling instant. At threshold
+                    // 0 the agreement is flat across an open eye. It can still
+                    // have a broad top on a slow waveform, so the instant is the
+                    // centre of the positions above half height.
                     S_DATA_INSTANT: begin
                         case (step)
                             5'd0: begin
@@ -1405,6 +1433,7 @@ module hl_sequencer #(
                                 block      <= 8'd0;
                                 window_sum <= '0;
                                 raise_count  <= 3'd0;
+                                limit_hits   <= 3'd0;
                                 vote_outward <= 1'b0;
                                 vote_inward  <= 1'b0;
                                 step       <= 5'd1;
@@ -1456,7 +1485,8 @@ module hl_sequencer #(
 
                                 // Scale of the equalised signal (R17). Before any tap
                                 // holds the scale, dLev starts low and rises one code
-                                // every RAISE_BLOCKS blocks, so the free taps stay
+                                // every RAISE_BLOCKS blocks (four times as often while
+                                // the largest tap is below 10), so the free taps stay
                                 // close to the least-squares direction and the tap
                                 // with the largest optimum weight reaches 15 first.
                                 // Starting at the top instead lets every tap grow at
@@ -1468,8 +1498,8 @@ module hl_sequencer #(
                                 // taps cancel the held tap while dLev follows |y|
                                 // down, which ends below the floor.
                                 if (!pin_valid && !pin_next_valid) begin
-                                    raise_count <= raise_count + 3'd1;
-                                    if (raise_count == RAISE_LAST) begin
+                                    raise_count <= raise_now ? 3'd0 : raise_count + 3'd1;
+                                    if (raise_now) begin
                                         if (dlev + 7'sd1 > dlev_top) begin
                                             dlev_flag    <= 1'b1;
                                             dlev_side[1] <= 1'b1;
@@ -1485,19 +1515,21 @@ module hl_sequencer #(
                                         vote_inward  <= pin_inward;
                                     end else if (vote_outward && pin_outward) begin
                                         if (dlev - 7'sd1 < FLOOR) begin
-                                            dlev_flag    <= 1'b1;
+                                            limit_hits   <= limit_hits + 3'd1;
                                             dlev_side[0] <= 1'b1;
                                         end else begin
                                             dlev <= dlev - 7'sd1;
                                         end
-                                    end else if (vote_inward && pin_inward) begin
-                                        if (dlev + 7'sd1 > dlev_top) begin
-                                            dlev_flag    <= 1'b1;
-                                            dlev_side[1] <= 1'b1;
-                                        end else begin
-                                            dlev <= dlev + 7'sd1;
-                                        end
+                                    end else if (vote_inward && pin_inward && dlev + 7'sd1 <= dlev_top) begin
+                                        dlev <= dlev + 7'sd1;
                                     end
+
+                                    // Single votes against the floor are sign-sign noise,
+                                    // so the flag needs a few of them. A held tap that
+                                    // would shrink with dLev at the top of the monitor
+                                    // range only means a strong signal, since the tap
+                                    // reached full scale, so dLev stays at the top.
+                                    if (limit_hits == LIMIT_HITS) dlev_flag <= 1'b1;
                                 end
 
                                 // The difference of the error rates tracks the zero (R15)
@@ -1517,6 +1549,7 @@ module hl_sequencer #(
 
                                 train_iter <= {8'd0, block} + 16'd1;
                                 block      <= block + 8'd1;
+
                                 // The instant found with the preset is coarse,
                                 // since the unequalised waveform is slow. With
                                 // the final taps its transitions are sharper, so

@@ -439,7 +439,8 @@ module smoke_tb;
         end else if (case_name == "stuck") begin
             run_training(control(1'b0, 1'b0));
             report();
-            expect_that(status[7] && status[11:8] == 4'd3, "CAL_FAIL of the monitor zero");
+            expect_that(status[7] && status[11:8] == 4'd7 && status[15:12] == 4'd3,
+                        "time-out in the monitor-zero step");
         end else if (case_name == "twotap") begin
             run_training(control(1'b1, 1'b0));
             report();
@@ -452,6 +453,8 @@ module smoke_tb;
             expect_that(status[6] && !status[7] && dly == 6'd16, "trained at DLY_INIT");
             check_prbs();
         end else if (case_name == "restart") begin
+            // The longest spacing suits two taps on this channel
+            write_reg(6'h03, 16'd63);
             run_training(control(1'b0, 1'b1));
             expect_that(status[6] && !status[7], "first training done");
             // A mode change alone must start the sequence again

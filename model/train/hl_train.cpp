@@ -31,6 +31,7 @@ const char* const kUsage =
     "                [--monitor-ph0-ps X (data clock)] [--out DIR (.)] [--limit CYCLES (1000000)]\n"
     "                [--trace-every CYCLES (64)] [--noise-mv X (2)] [--jitter-ui X (0.01)]\n"
     "                [--word-delay-ps X (100)] [--cdr-steps N (1)] [--spacing-table 0|1 (1)]\n"
+    "                [--slicer-sigma-mv X (10)] [--ffe-sigma-mv X (20)]\n"
     "  cases:        [--slicer-offset-mv 0|1|m:MV ...] [--ffe-offset-mv MV] [--vtga-offset-mv K:MV ...]\n"
     "                [--stuck-monitor 0|1] [--clock-shift-ps X] [--amplitude X]\n";
 
@@ -54,7 +55,7 @@ public:
             "--char", "--channel", "--taps", "--seed", "--bits", "--data-clock-ps", "--monitor-ph0-ps",
             "--out", "--limit", "--trace-every", "--word-delay-ps", "--cdr-steps", "--spacing-table",
             "--noise-mv", "--jitter-ui", "--slicer-offset-mv", "--ffe-offset-mv", "--vtga-offset-mv",
-            "--stuck-monitor", "--clock-shift-ps", "--amplitude"};
+            "--stuck-monitor", "--clock-shift-ps", "--amplitude", "--slicer-sigma-mv", "--ffe-sigma-mv"};
         const std::set<std::string> repeatable = {"--slicer-offset-mv", "--vtga-offset-mv"};
         for (int i = 1; i < argc; ++i) {
             const std::string key = argv[i];
@@ -104,19 +105,15 @@ LaneSettings lane_settings(const Arguments& arguments, const Characterisation& c
     s.seed = static_cast<unsigned>(arguments.integer("--seed", 1));
     s.noise_mv = arguments.number("--noise-mv", 2.0);
     s.jitter_ui = arguments.number("--jitter-ui", 0.01);
+    s.slicer_sigma_mv = arguments.number("--slicer-sigma-mv", s.slicer_sigma_mv);
+    s.ffe_sigma_mv = arguments.number("--ffe-sigma-mv", s.ffe_sigma_mv);
+    if (!(s.slicer_sigma_mv >= 0) || !(s.ffe_sigma_mv >= 0)) throw UsageError("offset sigmas must not be negative");
     s.timing.data_clock_ps = arguments.number("--data-clock-ps", s.timing.data_clock_ps);
     // as in the lane deck, phase 0 rises with clk_d0 unless told otherwise
     s.timing.monitor_reference_ps = arguments.number("--monitor-ph0-ps", s.timing.data_clock_ps);
     s.timing.word_delay_ps = arguments.number("--word-delay-ps", s.timing.word_delay_ps);
 
-    // hazard windows are given as clk_word edge times after the phase-0 edge at ph 0, fine 0
-    const std::map<std::string, double*> windows = {
-        {"hazard_rise_from_ps", &s.timing.hazard_from_ps[0]}, {"hazard_rise_to_ps", &s.timing.hazard_to_ps[0]},
-        {"hazard_fall_from_ps", &s.timing.hazard_from_ps[1]}, {"hazard_fall_to_ps", &s.timing.hazard_to_ps[1]}};
-    for (const auto& [name, target] : windows) {
-        auto found = c.monitor_params.find(name);
-        if (found != c.monitor_params.end()) *target = found->second - c.monitor.at(0, 0);
-    }
+    read_hazard_windows(c, s.timing);
 
     LaneFaults& f = s.faults;
     for (const std::string& item : arguments.all("--slicer-offset-mv")) {

@@ -7,6 +7,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <map>
+#include <string>
 #include <stdexcept>
 
 namespace hairline {
@@ -247,6 +249,16 @@ LaneCycle LaneModel::cycle(const LaneCodes& codes) {
 
     ++cycle_;
     return out;
+}
+
+void read_hazard_windows(const Characterisation& characterisation, LaneTiming& timing) {
+    const std::map<std::string, double*> windows = {
+        {"hazard_rise_from_ps", &timing.hazard_from_ps[0]}, {"hazard_rise_to_ps", &timing.hazard_to_ps[0]},
+        {"hazard_fall_from_ps", &timing.hazard_from_ps[1]}, {"hazard_fall_to_ps", &timing.hazard_to_ps[1]}};
+    for (const auto& [name, target] : windows) {
+        auto found = characterisation.monitor_params.find(name);
+        if (found != characterisation.monitor_params.end()) *target = found->second - characterisation.monitor.at(0, 0);
+    }
 }
 
 }  // namespace hairline

@@ -54,6 +54,10 @@ struct LaneFaults {
     double amplitude = 1.0;                         // of the line signal
 };
 
+// Hazard windows of monitor_params.txt, given as clk_word edge times after the
+// phase-0 edge at ph 0, fine 0, taken relative to that position's instant
+void read_hazard_windows(const Characterisation& characterisation, LaneTiming& timing);
+
 struct LaneSettings {
     LaneTiming timing;
     LaneFaults faults;

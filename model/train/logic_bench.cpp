@@ -138,13 +138,7 @@ LaneSettings lane_settings(const Characterisation& c, unsigned seed) {
     LaneSettings s;
     s.seed = seed;
     s.timing.monitor_reference_ps = s.timing.data_clock_ps;
-    const std::map<std::string, double*> windows = {
-        {"hazard_rise_from_ps", &s.timing.hazard_from_ps[0]}, {"hazard_rise_to_ps", &s.timing.hazard_to_ps[0]},
-        {"hazard_fall_from_ps", &s.timing.hazard_from_ps[1]}, {"hazard_fall_to_ps", &s.timing.hazard_to_ps[1]}};
-    for (const auto& [name, target] : windows) {
-        auto found = c.monitor_params.find(name);
-        if (found != c.monitor_params.end()) *target = found->second - c.monitor.at(0, 0);
-    }
+    read_hazard_windows(c, s.timing);
     return s;
 }
 

@@ -6,8 +6,10 @@ switch ASICs, designed at transistor level on the ASAP7 predictive FinFET kit at
 filter whose taps are spaced by tunable active delay lines (20 to 40 ps), decides
 even and odd bits in two half-rate StrongARM slicers, and widens them in a CMOS
 1:8 demultiplexer to a word at 1.5625 GHz, which the logic widens to 16 bits at
-781.25 MHz. A C++ link model, built from block simulations at each corner, chooses
-the tap codes and the data-clock phase that the transistor lane then runs with.
+781.25 MHz. A monitor slicer with its own phase and threshold lets the logic
+calibrate the slicers, scan the eye and train the taps by sign-sign LMS. The
+logic is trained bit by bit on a C++ link model built from block simulations at
+each corner, and the transistor lane then runs with the codes that it found.
 
 ```
              off-chip AC   rx_term
@@ -16,9 +18,14 @@ the tap codes and the data-clock phase that the transistor lane then runs with.
                                       └─► DL2 ─┬─────────► VTGA2 ─┤  sum_load
                                                └─► DL3 ──► VTGA3 ─┴──┬───────────────┐
                                                                      │               │
-              clk_d0, clk_d180 ─► clk_rx ──────────────► data slicers x2     monitor slicer
+              clk_d0, clk_d180 ─► clk_rx ──────────────► data slicers x2     monitor slicer ◄─ monitor_clk ◄─ fine_delay ◄─ phase_mux ◄─ 8 phases
+                                                                     │               │
+                                                                demux 1:8            │ mon_bit
+                                                                     │ q[7:0], clk_word (1.5625 GHz)
+                                                                     ▼               ▼
+                                   logic: 8:16, calibration, spacing search, LMS, eye scan, PRBS7 check, registers
                                                                      │
-                                                                demux 1:8 ──► q[7:0], clk_word (1.5625 GHz)
+                                              16-bit word at 781.25 MHz, codes back to every block
 ```
 
 ## Results
