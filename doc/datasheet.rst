@@ -416,18 +416,20 @@ bound on the same model.
 7. Results
 ==========
 
-The figures below come from the whole sign-off run that CI makes
-(``make test``), on the schematic, except where the link model is named. Each
-lane run simulates 256 bits of PRBS7 and compares the 144 bits that the
+The figures below come from the whole sign-off run of CI (``make test``) in a
+fresh clone, on the schematic, except where the link model is named. Each lane
+run simulates 256 bits of PRBS7 and compares the 144 bits that the
 demultiplexer delivers after the settling span. ngspice's devices are
 noiseless in transient, so a count of zero errors over 144 bits shows an open
-eye and proves no error rate.
+eye and proves no error rate. Rates from the model are estimates with 2 mV rms
+noise and 0.01 UI rms jitter.
 
-7.1 Whole lane
---------------
+7.1 Whole lane on trained codes
+-------------------------------
 
-The whole lane carries PRBS7 over the long channel at every corner with the codes
-that the link model fitted at that corner.
+At each corner the logic is trained on the link model of that corner, and the
+transistor lane then carries PRBS7 over the long channel with the codes, the
+data-clock phase and the monitor position that the logic left.
 
 .. list-table::
    :header-rows: 1
@@ -438,6 +440,12 @@ that the link model fitted at that corner.
      - ss_cold
      - ff_cold
      - Limit
+   * - Trained codes (dly; w0, w1, w2, w3)
+     - 11; 15, 14, -2, -15
+     - 11; 15, 11, -6, -14
+     - 11; 15, 14, -7, -15
+     - 28; 15, 13, -10, -10
+     -
    * - Bit errors / bits counted
      - 0 / 144
      - 0 / 144
@@ -445,46 +453,92 @@ that the link model fitted at that corner.
      - 0 / 144
      - 0 / 127 or more
    * - Eye height at the slicer input (mV)
-     - 58.4
-     - 54.7
-     - 63.5
-     - 57.2
+     - 51.0
+     - 46.7
+     - 67.2
+     - 57.8
      - 40 at ss
    * - Eye width (UI)
-     - 0.85
-     - 0.87
-     - 0.80
-     - 0.63
+     - 0.78
+     - 0.83
+     - 0.91
+     - 0.81
      - 0.30 at ss
    * - Energy (pJ/bit)
-     - 0.42
+     - 0.43
+     - 0.40
      - 0.38
-     - 0.36
-     - 0.46
+     - 0.47
      - 2.2 at tt
    * - Model error, height / width (%)
-     - 3.8 / 1.4
-     - 14.7 / 2.0
-     - 3.0 / 1.7
-     - 15.2 / 40.5
+     - 0.2 / 5.2
+     - 4.1 / 3.2
+     - 1.4 / 1.5
+     - 2.6 / 6.5
      - 20
    * - Eye centre to sampling instant (ps)
-     - -7.8
+     - 6.2
      - -0.7
-     - -5.6
-     - 12.1
+     - 4.4
+     - -5.9
      -
 
-The model's width error at ff_cold is not met and stands in ``signoff/pending``.
-The energy counts the lane supply and the bench bias current. It is far below
-the current budget of the plan because the first-cut blocks draw less than
-their budgets (delay line 1.23 mA, VTGA 0.77 mA, slicers 60 µA).
+The energy counts the lane supply, the monitor clock path among it, and the
+bench bias current.
 
-7.2 Blocks
+7.2 Training on the link model
+------------------------------
+
+The model bench trains the logic on the long channel with random offsets of
+10 mV rms on each slicer and 20 mV rms at the summing node, and then runs
+10\ :sup:`6` bits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Limit
+   * - Errors / bits (logic's checker)
+     - 0 / 1,000,096
+     - 0 / 1,000,096
+     - 0 / 1,000,128
+     - 0 / 1,000,096
+     - 0 / 10\ :sup:`6`
+   * - Trained eye over the best grid eye
+     - 0.965
+     - 0.779
+     - 0.890
+     - 0.848
+     - 0.8 (not met at ss_hot)
+   * - Best grid eye at the chosen spacing over the best at any spacing
+     - 1.00
+     - 1.00
+     - 1.00
+     - 0.97
+     - 0.9
+   * - Horizontal margin at 1e-12 (UI, estimate)
+     - 0.645
+     - 0.396
+     - 0.622
+     - 0.510
+     - 0.2 (stretch)
+
+The logic bench runs 14 cases at tt. Twelve pass. The long channel at the
+shortest spacing code (dly 11, 16.7 ps) trained alone ends with SPACING_FAIL,
+because the scale is held by tap 1 with tap 0 at +5, and the data-instant
+search follows moves of the data clock by -15, +10 and +20 ps with -5, +1 and +1
+positions against -3, +2 and +4. Both stand in ``signoff/pending``. The case
+with an offset beyond the trim range raises CAL_FAIL, and the reset test in
+Icarus finds no unknown output.
+
+7.3 Blocks
 ----------
 
-The block benches give the figures below at tt. Figures at the other corners
-are in the sign-off report (``build/signoff/hairline/report.json``).
+The block benches give the figures below (CI sign-off run).
 
 .. list-table::
    :header-rows: 1
@@ -492,44 +546,90 @@ are in the sign-off report (``build/signoff/hairline/report.json``).
    * - Bench
      - Figure
      - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
      - Limit
    * - delay
      - shortest / longest delay (ps)
-     - 8.3 / 55.7
-     - 20 or less / 40 or more
+     - 8.5 / 55.9
+     - 10.1 / 65.9
+     - 8.8 / 68.4
+     - 7.1 / 43.4
+     - 20 / 40
    * - vtga
      - weight max / min
-     - +0.97 / -0.98
-     - +0.75 / -0.75
+     - +0.97 / -0.97
+     - +0.98 / -0.99
+     - +0.95 / -0.95
+     - +0.97 / -0.97
+     - ±0.75
+   * - vtga
+     - largest step error (LSB)
+     - 0.03
+     - 0.10
+     - 0.04
+     - 0.03
+     - 0.5
    * - vtga
      - compression at ±300 mV (dB)
-     - 2.04
+     - 2.07
+     - 3.13
+     - 1.58
+     - 1.57
      - 1.0 (not met)
-   * - vtga
-     - cursor gain, pad to summing node (V/V)
-     - 0.37
-     - 1.0 budget (not met)
-   * - ffe
-     - eye height / width on the long channel
-     - 58.8 mV / 0.85 UI
-     -
-   * - ffe
-     - two-tap current over four-tap
-     - 0.47
-     - 0.55
    * - monitor
-     - fine range / largest step / slips
-     - 38.4 ps / 3.0 ps / 0
-     - 20 ps / 5 ps / 0
-   * - sampling
-     - data slicer sampling instant after the bench clock edge (ps)
-     - 16.2
-     -
+     - fine range / largest step (ps)
+     - 38.4 / 3.0
+     - 51.8 / 4.4
+     - 49.9 / 3.9
+     - 25.4 / 2.0
+     - 20 / 5
+   * - monitor
+     - slips
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
 
-7.3 Not yet measured
+The two-tap FFE current is 0.47 of the four-tap current at tt (limit 0.55). The
+cursor gain from pad to summing node is 0.26 to 0.43 V/V over the corners
+(vtga bench), against the plan's budget of 1.0.
+
+7.4 Wire loads doubled
+----------------------
+
+The FFE and slicer bench is run at the slow corners with nominal and doubled
+wire loads, with codes fitted by the link model on the code grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ss_cold
+     - Limit
+   * - Eye height, nominal wires (mV)
+     - 47.4
+     - 74.5
+     -
+   * - Eye height, wires doubled (mV)
+     - 34.8
+     - 67.6
+     - 40
+   * - Eye width, wires doubled (UI)
+     - 0.76
+     - 0.92
+     - 0.30
+
+The eye height with doubled wires at ss_hot is not met. The link model gave
+45.3 mV for the same codes, so the transistors fall 23 % short of the model
+there, and the row stands in ``signoff/pending``.
+
+7.5 Not yet measured
 --------------------
 
-The seeded-mismatch offset bench, the model bench with training by the logic,
-the logic bench and the flow are not built, so the slicer offset rows, the
-model error-rate rows and the logic rows are not measured. Each stands in
-``signoff/pending``.
+The seeded-mismatch offset bench, the two-tap run on the short channel and the
+flow of the logic are not built, so the slicer offset rows, the two-tap rows and
+the flow rows are not measured. Each stands in ``signoff/pending``.

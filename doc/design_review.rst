@@ -228,8 +228,9 @@ gives the repairs to the lane (F1 to F4) and the findings on the training plan
      - A tap between two codes toggles every block, so training ends only on
        its time-out.
      - serious
-     - A fixed number of blocks is a normal exit, and each toggling tap takes
-       the code with the larger opening at the data instant.
+     - A fixed number of blocks is a normal exit. Each tap then takes its mean
+       code over the last 16 blocks and moves to a neighbour code while that
+       opens the eye wider at the data instant.
      - logic bench: ``startup_no_timeout`` over every normal start-up.
    * - R19
      - The monitor zero found before sofs takes in the FFE offset.

@@ -36,22 +36,29 @@ the link model. Figures at every corner are in the datasheet, section 7.
 
 | figure | value at tt | limit | source |
 |---|---|---|---|
-| PRBS7 errors over the long channel, whole lane | 0 of 144 bits counted | 0, 127 bits or more | schematic, `make lane` |
-| eye at the data-slicer input, whole lane | 58.5 mV, 0.85 UI | 40 mV, 0.30 UI (at ss) | schematic, `make lane` |
-| energy per bit, four taps, clock buffers included | 0.42 pJ/bit | 2.2 pJ/bit (1.5 stretch) | schematic, `make lane` |
-| model against transistors, eye height and width | 4.0 %, 1.4 % | 20 % | model and schematic, `make lane` |
-| trained codes (dly, w0 to w3) | 15, +15, +14, -15, -11 | | model, `make lane` |
-| tap delay, shortest and longest | 8.3 ps, 55.7 ps | 20 ps or less, 40 ps or more | schematic, delay bench |
-| tap weight, positive and negative | +0.97, -0.98 | ±0.75 | schematic, vtga bench |
-| compression at ±300 mV | 2.05 dB | 1 dB | schematic, vtga bench (not met) |
+| PRBS7 errors over the long channel, whole lane on trained codes | 0 of 144 bits counted | 0, 127 bits or more | schematic, `make lane` |
+| eye at the data-slicer input, whole lane | 51.0 mV, 0.78 UI | 40 mV, 0.30 UI (at ss) | schematic, `make lane` |
+| energy per bit, four taps, clock buffers and monitor path included | 0.43 pJ/bit | 2.2 pJ/bit (1.5 stretch) | schematic, `make lane` |
+| model against transistors, eye height and width | 0.2 %, 5.2 % | 20 % | model and schematic, `make lane` |
+| trained codes (dly, w0 to w3) | 11, +15, +14, -2, -15 | | logic on the model, `make lane` |
+| PRBS7 errors after training, long channel | 0 of 1,000,096 bits | 0, 10^6 bits or more | logic on the model, model bench |
+| trained eye over the best eye on the code grid | 0.965 | 0.8 (project row) | model, model bench |
+| horizontal margin at 1e-12, 2 mV rms noise, 0.01 UI rms jitter | 0.645 UI (estimate) | 0.2 UI (stretch) | model, model bench |
+| logic bench cases passed | 12 of 14 | every case | logic on the model, logic bench |
+| tap delay, shortest and longest | 8.5 ps, 55.9 ps | 20 ps or less, 40 ps or more | schematic, delay bench |
+| tap weight, positive and negative, largest step error | +0.97, -0.97, 0.03 LSB | ±0.75, 0.5 LSB | schematic, vtga bench |
+| compression at ±300 mV | 2.07 dB | 1 dB | schematic, vtga bench (not met) |
 | two-tap FFE current over four-tap | 0.47 | 0.55 | schematic, ffe bench |
 | monitor fine delay range, largest step, slips | 38.4 ps, 3.0 ps, 0 | 20 ps, 5 ps, 0 | schematic, monitor bench |
 
 Over the four corners of the specification (tt, ss_hot, ss_cold, ff_cold) the
-whole lane counts 0 errors in 144 bits at each, with an eye of 54.7 to 63.5 mV and
-0.63 to 0.87 UI at the data-slicer input (schematic, CI sign-off run). The
-sign-off verdict is SIGNOFF OPEN: the rows and parts not yet met or built are
-listed in `signoff/pending`.
+logic trains itself on the link model with 0 errors in 10^6 bits at each, and
+the whole lane on those codes counts 0 errors in 144 bits at each, with an eye of
+46.7 to 67.2 mV and 0.78 to 0.91 UI at the data-slicer input and the model within
+6.5 % of the transistors (schematic and model, CI sign-off run). The rows and
+parts not yet met or built are listed in `signoff/pending`, among them the trained-eye ratio at ss_hot (0.779 against
+0.8), the FFE eye with doubled wires at ss_hot (34.8 mV against 40 mV), two
+logic-bench cases and the compression at ±300 mV.
 
 ## Commands
 
@@ -59,19 +66,22 @@ Two commands cover normal use, from a fresh clone:
 
 | command | what it does |
 |---|---|
-| `make lane` | builds the C++ model and runs the whole lane on transistors at the typical corner (`signoff sim signoff/hairline.toml lane --corner tt`) |
-| `make test` | builds, runs the C++ unit tests, then `signoff run signoff/hairline.toml` whole, prints `signoff/pending` and fails on SIGNOFF FAIL |
+| `make lane` | builds the C++ model and the Verilated logic, characterises the blocks at the typical corner, trains the logic on the link model and runs the whole lane on transistors with the codes that it found (`signoff sim signoff/hairline.toml lane --corner tt`) |
+| `make test` | builds, runs the C++ unit tests and the logic's lint and synthesis check, then `signoff run signoff/hairline.toml` whole, prints `signoff/pending` and fails on SIGNOFF FAIL |
 
 CI (`.ci/run`) installs the packages that the build uses and runs `make test`.
 
 ## Tools
 
 The project needs ngspice 45 with the ASAP7 BSIM-CMG model, CMake, a C++17
-compiler, Eigen 3 and Boost (header-only Boost.Test), and the sign-off command
-`signoff`. `signoff` is the project's sign-off: only a last line of
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-stands in `signoff/pending`, which lists every limit not yet met and every block,
-bench and fault not yet built, each with its reason.
+compiler, Eigen 3, Boost (header-only Boost.Test), Verilator 5 for the logic in
+the link model, Icarus Verilog for the logic's reset test, Yosys with read_slang
+for its synthesis check, and the sign-off command `signoff`. The plot
+generators (`make plots`) run under Debian's Python with python3-matplotlib.
+`signoff` is the project's sign-off: only a last line of `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`, which lists every limit not yet met and every block, bench
+and fault not yet built, each with its reason.
 
 ## Transmitter amplitude
 
@@ -84,8 +94,9 @@ the bench transmitter is a Thevenin source of 1.2 Vppd differential behind
 | folder | contents |
 |---|---|
 | `spice/` | one leaf block a file, and the levels `ffe.sp` and `lane.sp` |
-| `benches/` | bench scripts and their deck writers |
-| `model/` | C++ channel, link model and measurement code with their tests |
+| `benches/` | bench scripts, the per-corner characterisation and their deck writers |
+| `model/` | C++ channel, link model, the benches around the Verilated logic, and measurement code with their tests |
+| `rtl/`, `tb/` | training logic in SystemVerilog, its Icarus reset test and a behavioural smoke bench |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tools/` | plot generators |
 | `tests/` | `cases/` (inputs written here), `fixtures/`, `faults/` |
