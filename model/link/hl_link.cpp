@@ -103,6 +103,7 @@ int fit(const Arguments& arguments) {
     const double t_pulse = number(arguments.get("pulse-start-ps")) * 1e-12;
     const std::vector<int> pattern = prbs7_bits(127);
     FitResult best;
+    best.peak_eye = -1e9;
     GridEye best_grid;
     for (int spacing : spacing_list(arguments.get("spacings"))) {
         FfeModel model = load_model(arguments.get("taps"), spacing, ui, t_pulse);
@@ -112,24 +113,26 @@ int fit(const Arguments& arguments) {
                     spacing, result.codes[0], result.codes[1], result.codes[2], result.codes[3],
                     result.peak_eye * 1e3, result.sample_time * 1e12);
 
-        // The rounded least-squares codes can sit far from the best codes on a
-        // linear weight grid, so the codes used come from the grid search.
+        // The grid codes are printed for reference only. At ss_hot with doubled
+        // wires they gave 45 mV on the model but 35 mV on transistors, where the
+        // least-squares codes gave 45 mV.
         GridEye grid = best_grid_eye(model.taps, model.weights, kTaps, ui, 0.0, kResponseSpan - 4 * ui, 8e-12, pattern);
         std::printf("spacing %2d: grid          %3d %3d %3d %3d  PRBS7 eye %.1f mV at %.0f ps\n",
                     spacing, grid.codes[0], grid.codes[1], grid.codes[2], grid.codes[3],
                     grid.eye * 1e3, grid.phase * 1e12);
-        if (grid.eye > best_grid.eye) {
+        if (result.peak_eye > best.peak_eye) {
             best_grid = grid;
             best = result;
         }
     }
     std::printf("dly = %d\n", best.spacing);
-    for (int k = 0; k < kTaps; ++k) std::printf("w%d = %d\n", k, best_grid.codes[k]);
-    for (int k = 0; k < kTaps; ++k) std::printf("ls_code%d = %d\n", k, best.codes[k]);
+    for (int k = 0; k < kTaps; ++k) std::printf("w%d = %d\n", k, best.codes[k]);
+    for (int k = 0; k < kTaps; ++k) std::printf("grid_code%d = %d\n", k, best_grid.codes[k]);
     for (int k = 0; k < kTaps; ++k) std::printf("ls_weight%d = %.4f\n", k, best.continuous[k]);
-    std::printf("sample_time_ps = %.1f\n", best_grid.phase * 1e12);
-    std::printf("model_eye_mv = %.2f\n", best_grid.eye * 1e3);
-    return best_grid.eye > 0 ? 0 : 3;
+    std::printf("sample_time_ps = %.1f\n", best.sample_time * 1e12);
+    std::printf("model_peak_eye_mv = %.2f\n", best.peak_eye * 1e3);
+    std::printf("grid_eye_mv = %.2f\n", best_grid.eye * 1e3);
+    return best.peak_eye > 0 ? 0 : 3;
 }
 
 void write_ascii_raw(const std::string& path, const std::vector<double>& y, double dt) {

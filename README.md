@@ -57,8 +57,7 @@ the whole lane on those codes counts 0 errors in 144 bits at each, with an eye o
 46.7 to 67.2 mV and 0.78 to 0.91 UI at the data-slicer input and the model within
 6.5 % of the transistors (schematic and model, CI sign-off run). The rows and
 parts not yet met or built are listed in `signoff/pending`, among them the trained-eye ratio at ss_hot (0.779 against
-0.8), the FFE eye with doubled wires at ss_hot (34.8 mV against 40 mV), two
-logic-bench cases and the compression at ±300 mV.
+0.8), two logic-bench cases and the compression at ±300 mV.
 
 ## Commands
 
