@@ -379,9 +379,8 @@ timeout_scale.
 8. DONE. The PRBS7 checker counts bits and errors on the 16-bit word, and the
    host scan point runs when scan_enable is set.
 
-EYE_CENTRE tells the host how far to move the data clocks. The model bench
-moves them and trains again, up to three times, until it reads within one
-position.
+EYE_CENTRE tells the host how far to move the data clocks. The model and lane
+benches move them by it and train again, three times in all, whatever it reads.
 
 6. Link model
 =============
