@@ -21,9 +21,11 @@ timed reference reference_point
 timed blocks    block_points
 timed sofs      sofs_points
 timed taps      tap_responses
+timed large     large_runs
 timed spacing   spacing_table
 timed weights   weight_table
 timed slicers   slicer_steps
 params_file
 timed monitor   monitor_table
+compression_fit
 awk '{ total += $3 } END { printf "cpu_total_s = %.1f\n", total }' cpu.txt | tee -a cpu.txt

@@ -13,14 +13,15 @@ source "$root/benches/lib/offset.sh"
 
 seeds=32
 (( ${OFFSET_SEEDS:-0} > 0 )) && seeds=$OFFSET_SEEDS   # fewer seeds for manual runs only
-jobs=${OFFSET_JOBS:-1}
+jobs=${OFFSET_JOBS:-3}   # seeds at once; the sign-off run has no other setting for it
 dvt_sigma=15m            # threshold sigma of every device
 ui_ps=80
 clock_ps=100             # first clk_d0 crossing, odd slicer 80 ps later
 tick_ps=130              # stepper tick after each slicer's own clock crossing
 warmup_ticks=2
-step_ticks=2             # code change, one settling cycle, then the decision
-max_step=5p
+step_ticks=6             # trim legs within 1.5 % at ss_cold before the decision
+sofs_ticks=9             # sofs overshoots and settles in about 1.2 ns
+max_step=4p              # a 5 ps limit moved slicer decisions by 10 mV and more
 check_mv=0.5             # reduced deck against the whole FFE
 limit_code=31            # a search that ends here has run out of range
 
@@ -52,8 +53,8 @@ echo "trained codes: dly $dly, weights ${w[*]}, tap_en $tap_en" >&2
 # Stepper
 # ----------------------------------------------------------------------------
 iverilog -g2012 -Poffset_stepper.WARMUP_TICKS=$warmup_ticks -Poffset_stepper.STEP_TICKS=$step_ticks \
-  -o stepper.vvp "$root/tb/offset_stepper.sv" || fail "stepper did not compile"
-sequence_cycles=$(( warmup_ticks + 4 * 6 * step_ticks + 3 ))
+  -Poffset_stepper.SOFS_TICKS=$sofs_ticks -o stepper.vvp "$root/tb/offset_stepper.sv" || fail "stepper did not compile"
+sequence_cycles=$(( warmup_ticks + 6 * (3 * step_ticks + 2 * sofs_ticks) + 4 ))
 period_ps=$(( 2 * ui_ps ))
 edge_ps() { echo $(( clock_ps + $1 * period_ps )); }
 
@@ -72,7 +73,7 @@ full_deck() {
     trim_sources
     ffe_top
     bench_clocks
-    slicers
+    slicer_pair clk0 own
     [[ -n $extra ]] && echo "$extra"
     [[ -s nodesets_full.sp ]] && cat nodesets_full.sp
     echo ".control"
@@ -128,7 +129,7 @@ reduced_deck() {
     reduced_top
     tap_sources "$points"
     bench_clocks
-    slicers
+    slicer_pair clk0 own
     echo "$extra"
     echo ".control"
     echo "op"
@@ -168,7 +169,7 @@ sequence_deck() {
     replacement_note
     tap_sources "$points"
     bench_clocks
-    slicers
+    slicer_pair clk0 own
     echo "Vtick_even tick_even 0 PULSE(0 {vdd} $(( clock_ps + tick_ps - 10 ))p 20p 20p 60p ${period_ps}p)"
     echo "Vtick_odd  tick_odd  0 PULSE(0 {vdd} $(( clock_ps + ui_ps + tick_ps - 10 ))p 20p 20p 60p ${period_ps}p)"
     echo "asense [tick_even tick_odd d_even d_odd mon_q] [tick_even_d tick_odd_d even_d odd_d mon_d] sense_bridge"
@@ -176,7 +177,8 @@ sequence_deck() {
     echo "astep [tick_even_d tick_odd_d even_d odd_d mon_d] [cal_d trained_d ofse5_d ofse4_d ofse3_d ofse2_d ofse1_d ofse0_d"
     echo "+ ofso5_d ofso4_d ofso3_d ofso2_d ofso1_d ofso0_d sofs5_d sofs4_d sofs3_d sofs2_d sofs1_d sofs0_d"
     echo "+ thr5_d thr4_d thr3_d thr2_d thr1_d thr0_d] stepper"
-    echo ".model stepper d_cosim simulation=\"ivlng\" lib_args=[\"libvvp\", \"/usr/local/lib/ngspice/ivlng\"] sim_args=[\"$dir/stepper.vvp\"] delay=1e-12"
+    # ngspice lowers the case of the deck, so the stepper is named from the run folder
+    echo ".model stepper d_cosim simulation=\"ivlng\" lib_args=[\"libvvp\", \"/usr/local/lib/ngspice/ivlng\"] sim_args=[\"stepper.vvp\"] delay=1e-12"
     echo "acode [cal_d trained_d ofse5_d ofse4_d ofse3_d ofse2_d ofse1_d ofse0_d"
     echo "+ ofso5_d ofso4_d ofso3_d ofso2_d ofso1_d ofso0_d sofs5_d sofs4_d sofs3_d sofs2_d sofs1_d sofs0_d"
     echo "+ thr5_d thr4_d thr3_d thr2_d thr1_d thr0_d] [cal trained ofse5 ofse4 ofse3 ofse2 ofse1 ofse0"
@@ -198,9 +200,10 @@ sequence_deck() {
 # Final codes held from the operating point, so every trim level starts
 # settled, and a ramp across the summing node scaled by the node's own
 # impedance at that point. The data slicers see the trained summing node; for
-# the monitor the tap currents then return to weight 0. With mismatch the
-# control block first checks the trained point at sofs 0 against the whole
-# FFE.
+# the monitor the tap currents then return to weight 0 and sofs to the code
+# of the weight-0 search, at which the monitor zero was found. With mismatch
+# the control block first checks the trained point at sofs 0 against the
+# whole FFE.
 residual_deck() {
   local name=$1 points=$2 seed=$3 final=$4 sigma=$5 data_mv=$6 data_cycles=$7 monitor=${8:-}
   local first=$quiet_cycles second end switch
@@ -213,17 +216,24 @@ residual_deck() {
     offset_header "$sigma"
     supplies
     tap_enable_sources
-    trim_sources "$final"
     if [[ -n $monitor ]]; then
+      trim_sources "$final" | sed -E 's/^(Vsofs[0-5]) sofs([0-5]) /\1 sofs_trained\2 /'
+      bus_sources sofs_calibrated $(sign_magnitude "$monitor" 6)
+      local bit
+      for bit in 5 4 3 2 1 0; do
+        echo "Bsofs$bit sofs$bit 0 V = v(sofs_trained$bit) * min(max(v(trained) / $SIGNOFF_VDD, 0), 1)" \
+          "+ v(sofs_calibrated$bit) * (1 - min(max(v(trained) / $SIGNOFF_VDD, 0), 1))"
+      done
       echo "Vtrained trained 0 PWL(0 {vdd} ${switch}p {vdd} $(( switch + 20 ))p 0)"
     else
+      trim_sources "$final"
       echo "Vtrained trained 0 {vdd}"
     fi
     reduced_top
     replacement_note
     tap_sources "$points"
     bench_clocks
-    slicers
+    slicer_pair clk0 own
     echo "Vshape_data shape_data 0 PWL($(ramp_pwl "$first" "$data_cycles"))"
     echo "Vscale_data scale_data 0 0"
     if [[ -n $monitor ]]; then
@@ -287,19 +297,21 @@ check_log() {
   grep -q "^$marker" "$base.log" || fail "$deck did not finish (see $dir/$base.log)"
 }
 
-# A transient that stops on 'timestep too small' runs once more with a
-# 1 ps step limit; such seeds are counted.
+# A transient that stops on 'timestep too small' runs again with a 3 ps and
+# then a 1 ps step limit; such decks are counted. The stops fall just after a
+# clock edge, and a finer grid steps past them.
 run_transient() {
-  local deck=$1 marker=$2 base=${1%.sp}
+  local deck=$1 marker=$2 base=${1%.sp} step previous=$max_step
   ngspice -b "$deck" >"$base.log" 2>&1 || true
-  if grep -q "Timestep too small" "$base.log"; then
-    mv "$base.log" "$base.first.log"
-    sed -i "s/ 0 $max_step\$/ 0 1p/" "$deck"
-    echo "$deck" >"$base.retried"
-    run_deck "$deck" "$marker"
-  else
-    check_log "$deck" "$marker"
-  fi
+  for step in 3p 1p; do
+    grep -q "Timestep too small" "$base.log" || break
+    mv "$base.log" "$base.$previous.log"
+    sed -i "s/ 0 $previous\$/ 0 $step/" "$deck"
+    echo "$deck $step" >>"$base.retried"
+    ngspice -b "$deck" >"$base.log" 2>&1 || true
+    previous=$step
+  done
+  check_log "$deck" "$marker"
 }
 
 points_of() {
@@ -351,7 +363,7 @@ echo "summing_node_r_ohm = $ramp_ohm"
 # The trim LSB for the untrimmed estimate: the even slicer at -8 and the
 # odd one at +8 on one wide ramp, no mismatch.
 residual_deck nominal_lsb nominal_points.txt 0 "-$lsb_codes $lsb_codes 0 0" 0 "$lsb_ramp_mv" "$lsb_cycles"
-run_deck nominal_lsb.sp "residual complete"
+run_transient nominal_lsb.sp "residual complete"
 decisions_of nominal_lsb.txt >nominal_lsb.decisions
 even_flip=$(flip_between nominal_lsb.decisions even $(ramp_window "$quiet_cycles" "$lsb_cycles"))
 odd_flip=$(flip_between nominal_lsb.decisions odd $(ramp_window "$quiet_cycles" "$lsb_cycles"))
@@ -367,7 +379,7 @@ final_code() { awk -v k="$2" '$1 == "final" && $2 " " $3 == k { print $5 }' "$1"
 run_seed() {
   local seed=$1 base=seed$1
   local v0_zero v0_trained sequence_zero residual_trained name
-  local slicer0 slicer1 sofs_code thr_code trim0 trim1
+  local slicer0 slicer1 sofs_code sofs_trained thr_code trim0 trim1
   netlist=$base.netlist.sp
   mismatch_netlist "$seed" "$netlist"
 
@@ -386,9 +398,10 @@ run_seed() {
   slicer1=$(final_code "$base.sequence.log" "slicer ofs1")
   sofs_code=$(awk '$1 == "final" && $2 == "sofs" { print $4 }' "$base.sequence.log")
   thr_code=$(awk '$1 == "final" && $2 == "thr" { print $4 }' "$base.sequence.log")
+  sofs_trained=$(final_code "$base.sequence.log" "recentre sofs")
   trim0=$(final_code "$base.sequence.log" "recentre ofs0")
   trim1=$(final_code "$base.sequence.log" "recentre ofs1")
-  for name in slicer0 slicer1 sofs_code thr_code trim0 trim1; do
+  for name in slicer0 slicer1 sofs_code sofs_trained thr_code trim0 trim1; do
     [[ -n ${!name} ]] || fail "no $name from the stepper on seed $seed"
   done
   decisions_of "$base.sequence.txt" >"$base.sequence.decisions"
@@ -397,8 +410,8 @@ run_seed() {
   # residual on the final codes
   local first=$quiet_cycles second
   second=$(( quiet_cycles + ramp_cycles + 3 ))
-  residual_deck "$base.residual" "$base.points.txt" "$seed" "$trim0 $trim1 $sofs_code $thr_code" "$dvt_sigma" \
-    "$ramp_mv" "$ramp_cycles" monitor
+  residual_deck "$base.residual" "$base.points.txt" "$seed" "$trim0 $trim1 $sofs_trained $thr_code" "$dvt_sigma" \
+    "$ramp_mv" "$ramp_cycles" "$sofs_code"
   run_transient "$base.residual.sp" "residual complete"
   residual_trained=$(awk '$1 == "v0_trained" && NF == 2 { print $2 * 1e3 }' "$base.residual.log")
   [[ -n $residual_trained ]] || fail "no trained operating point in $base.residual.log"
@@ -417,7 +430,7 @@ run_seed() {
 
   # A flip beyond the fine ramp is found again on a coarse one.
   if [[ $even_flip != *" 1" || $odd_flip != *" 1" ]]; then
-    residual_deck "$base.coarse" "$base.points.txt" "$seed" "$trim0 $trim1 $sofs_code $thr_code" "$dvt_sigma" \
+    residual_deck "$base.coarse" "$base.points.txt" "$seed" "$trim0 $trim1 $sofs_trained $thr_code" "$dvt_sigma" \
       "$coarse_mv" "$coarse_cycles"
     run_transient "$base.coarse.sp" "residual complete"
     decisions_of "$base.coarse.txt" >"$base.coarse.decisions"
@@ -426,7 +439,7 @@ run_seed() {
   fi
 
   # one row per seed
-  awk -v seed="$seed" -v s0="$slicer0" -v s1="$slicer1" -v sofs="$sofs_code" -v thr="$thr_code" \
+  awk -v seed="$seed" -v s0="$slicer0" -v s1="$slicer1" -v sofs="$sofs_code" -v sofs_trained="$sofs_trained" -v thr="$thr_code" \
       -v t0="$trim0" -v t1="$trim1" -v z="$v0_zero" -v tr="$v0_trained" -v sz="$sequence_zero" -v rt="$residual_trained" \
       -v cal="$calibrated" -v el="$even_level" -v ol="$odd_level" -v ef="$even_flip" -v of="$odd_flip" -v mf="$mon_flip" \
       -v lsb="$trim_lsb_mv" '
@@ -442,8 +455,8 @@ run_seed() {
       ue = (re ~ /^-?[0-9.]+$/) ? sprintf("%.3f", substr(ef, 1, index(ef, " ") - 1) + t0 * lsb - tr) : "none"
       uo = (ro ~ /^-?[0-9.]+$/) ? sprintf("%.3f", substr(of, 1, index(of, " ") - 1) + t1 * lsb - tr) : "none"
       check = sqrt((z - sz) ^ 2); if (sqrt((tr - rt) ^ 2) > check) check = sqrt((tr - rt) ^ 2)
-      printf "%4d %5d %5d %5d %5d %5d %5d %9.3f %9.3f %8.4f %9s %9s %9s %9s %9s %8.3f %8.3f %8.3f\n",
-             seed, s0, s1, sofs, thr, t0, t1, z, tr, check, re, ro, rm, ue, uo, cal, el, ol
+      printf "%4d %5d %5d %5d %5d %5d %5d %5d %9.3f %9.3f %8.4f %9s %9s %9s %9s %9s %8.3f %8.3f %8.3f\n",
+             seed, s0, s1, sofs, sofs_trained, thr, t0, t1, z, tr, check, re, ro, rm, ue, uo, cal, el, ol
     }' >"$base.row"
 }
 
@@ -464,7 +477,8 @@ for pid in "${pids[@]}"; do wait "$pid" || fail "seed run failed (see $dir)"; do
 # ----------------------------------------------------------------------------
 {
   echo "# trim codes and offsets of the offset bench, corner $SIGNOFF_CORNER, dvt_sigma $dvt_sigma"
-  echo "# seed: cal trims ofs0 ofs1, sofs, thr, recentred ofs0 ofs1; summing node (mV) weights 0 and trained at sofs 0;"
+  echo "# seed: cal trims ofs0 ofs1, sofs at weight 0 and at the trained codes, thr, recentred ofs0 ofs1;"
+  echo "# summing node (mV) weights 0 and trained at sofs 0;"
   echo "# reduced-deck check (mV); residual even odd, monitor zero, untrimmed estimate even odd (mV);"
   echo "# calibrated summing node, trained summing node at the even and odd instants (mV)"
   for (( seed = 1; seed <= seeds; seed++ )); do tr -s ' ' <"seed$seed.row" | sed 's/^ //'; done
@@ -475,17 +489,17 @@ cat seed*.row | awk -v limit="$limit_code" -v check="$check_mv" -v reach="$coars
   function worse(value, seed, key) { if (value > best[key]) { best[key] = value; who[key] = seed } }
   {
     seed = $1
-    for (i = 2; i <= 7; i++) if ($i == limit || $i == -limit) { at_limit[seed] = at_limit[seed] " " names[i - 1] }
-    if ($10 > check) bad_check = bad_check " " seed
-    worse($10, seed, "check")
-    for (i = 11; i <= 12; i++) {
+    for (i = 2; i <= 8; i++) if ($i == limit || $i == -limit) { at_limit[seed] = at_limit[seed] " " names[i - 1] }
+    if ($11 > check) bad_check = bad_check " " seed
+    worse($11, seed, "check")
+    for (i = 12; i <= 13; i++) {
       if (number($i)) worse(sqrt($i * $i), seed, "trimmed")
       else { outside = outside " " seed; worse(reach, seed, "trimmed") }
     }
-    if (number($13)) worse(sqrt($13 * $13), seed, "monitor"); else { monitor_outside = monitor_outside " " seed; worse(mreach, seed, "monitor") }
-    for (i = 14; i <= 15; i++) if (number($i)) worse(sqrt($i * $i), seed, "untrimmed")
+    if (number($14)) worse(sqrt($14 * $14), seed, "monitor"); else { monitor_outside = monitor_outside " " seed; worse(mreach, seed, "monitor") }
+    for (i = 15; i <= 16; i++) if (number($i)) worse(sqrt($i * $i), seed, "untrimmed")
   }
-  BEGIN { split("cal_ofs0 cal_ofs1 sofs thr ofs0 ofs1", names, " ") }
+  BEGIN { split("cal_ofs0 cal_ofs1 sofs trained_sofs thr ofs0 ofs1", names, " ") }
   END {
     printf "trimmed_max_mv = %.3f\n", best["trimmed"]
     printf "trimmed_worst_seed = %d\n", who["trimmed"]

@@ -374,8 +374,14 @@ timeout_scale.
    opens the eye wider at the data instant.
 6. The eye is scanned at 32 positions by binary search on the threshold, and
    the spacing with the largest opening is trained again.
-7. Each data slicer's trim is walked to errors on both sides and set to the
-   midpoint, and the monitor zero is re-centred from the eye map.
+7. sofs is walked against slicer 0 to errors on both sides and set to the
+   midpoint, after a search for the nearest code without errors when the
+   trained codes leave slicer 0 in errors. The delay lines' offsets reach the
+   summing node through the trained weights, so the sofs of step 2 no longer
+   holds. The boundaries at the eye centre are measured again and the eye map
+   moves by their shift. Each data slicer's trim is then walked to errors on
+   both sides and set to the midpoint, and the monitor zero is re-centred from
+   the eye map.
 8. DONE. The PRBS7 checker counts bits and errors on the 16-bit word, and the
    host scan point runs when scan_enable is set.
 
@@ -386,9 +392,15 @@ benches move them by it and train again, three times in all, whatever it reads.
 =============
 
 The model computes the summing-node waveform as
-y(t) = Σ\ :sub:`n` b\ :sub:`n` Σ\ :sub:`k` a\ :sub:`k`\ (w\ :sub:`k`) q\ :sub:`k`\ (t − nT) + v\ :sub:`sofs` + v\ :sub:`offset`,
-where a\ :sub:`k`\ (w) is the VTGA weight table relative to code +15 and
-q\ :sub:`k` is tap k's response to one transmitted pulse through the channel.
+y(t) = Σ\ :sub:`k` a\ :sub:`k`\ (w\ :sub:`k`) C\ :sub:`k`\ (s\ :sub:`k`\ (t)) + v\ :sub:`sofs` + v\ :sub:`offset`,
+with s\ :sub:`k`\ (t) = Σ\ :sub:`n` b\ :sub:`n` q\ :sub:`k`\ (t − nT),
+where a\ :sub:`k`\ (w) is the VTGA weight table relative to code +15,
+q\ :sub:`k` is tap k's response to one transmitted pulse through the channel,
+and C\ :sub:`k`\ (s) = s / (1 + \|s/S\ :sub:`k`\|\ :sup:`p`)\ :sup:`1/p`
+with p = p\ :sub:`k` is the tap path's compression. S\ :sub:`k` and
+p\ :sub:`k` are fitted to the settled level of a run of seven ones through tap
+k alone at 0.5, 0.75 and 1.0 of the line amplitude (dly 28), so the level of
+long runs follows the delay lines, which are linear only to 250 to 313 mV.
 The characterisation of each corner records every tap's response to a pulse
 from the bench transmitter wired straight to the pads (a quarter of the line
 amplitude, tap k alone at +15, at each of the spacing codes 11, 25, 28, 45 and
@@ -684,14 +696,18 @@ the corner. The whole FFE with all three slicers gives the summing-node
 operating point at weight 0 and at the trained codes. A transient of the bias,
 the summing load, both data slicers and the monitor then runs the logic's
 searches with one decision a step: both trims with cal asserted, sofs against
-slicer 0 at weight 0, the monitor zero, and a binary search of each trim at the
-trained codes in place of the walk to errors, since a symmetric eye is centred
-where the slicer switches at zero signal. In that transient the VTGAs are
-current sources at their operating-point currents with the output resistance
-and capacitance of the whole FFE, and the bench stops if the summing node of the
-two decks differs by more than 0.5 mV at either code set. The monitor is clocked
-from clk0 directly, so the capture-edge check of the monitor-zero step is left
-out.
+slicer 0 at weight 0, the monitor zero, sofs against slicer 0 at the trained
+codes, and a binary search of each trim at the trained codes. The last two
+stand in for the walks to errors, since a symmetric eye is centred where the
+slicer switches at zero signal. A decision is taken six clock cycles after a
+trim or threshold change and nine after a sofs change, so the legs and the
+offset DAC have settled, and every transient runs at a 4 ps step limit,
+because a 5 ps limit misjudges decisions near the threshold (design failures,
+section 8.4). In that transient the VTGAs are current sources at their
+operating-point currents with the output resistance and capacitance of the
+whole FFE, and the bench stops if the summing node of the two decks differs by
+more than 0.5 mV at either code set. The monitor is clocked from clk0 directly,
+so the capture-edge check of the monitor-zero step is left out.
 
 The residual offset of a data slicer is the summing-node differential at which
 its decision changes, found on a ramp with the final codes held from the

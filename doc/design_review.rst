@@ -264,16 +264,16 @@ earlier reviews missed. The table gives what was found.
      - serious
      - sofs is searched again at the trained codes before the trims are
        re-centred.
-     - offset bench: ``trimmed_max_mv`` at every corner (not met, pending).
+     - offset bench: ``trimmed_max_mv`` at every corner.
    * - C2
      - The trim levels jumped 70 mV on a code change, and a trim-leg gate
        needs 2 to 4 ns to settle, so a search step of two clock cycles sees a
        fraction of the trim.
      - serious
-     - 2 pF on each trim level. The bench's search must still wait for the
-       gates (an operating point a step).
-     - offset bench: ``trimmed_max_mv`` and ``limit_seeds`` (not met,
-       pending).
+     - 2 pF on each trim level, 4-fin SLVT level switches (within 1 % in
+       1 ns at ss_cold), and the bench decides six cycles after a trim change
+       and nine after a sofs change.
+     - offset bench: ``trimmed_max_mv`` and ``limit_seeds``.
    * - C3
      - A decision cycle costs about 0.4 CPU s for the slicers and summing load
        and about 3 s with the whole FFE, 10 to 30 times the plan's estimate.
@@ -288,3 +288,26 @@ earlier reviews missed. The table gives what was found.
      - moderate
      - None yet. The case is listed in ``signoff/pending`` with its figure.
      - crossing runs outside CI (datasheet section 8).
+   * - C5
+     - A 5 ps step limit misjudges StrongARM decisions near the threshold by
+       10 mV and more, because the regeneration time constant is about 4 ps.
+     - serious
+     - The offset bench runs at 4 ps, within the 3 mV scatter of 1 to 4 ps.
+     - offset bench: the residual on each seed (design failures, section 8.4).
+   * - C6
+     - When the weights and sofs take their trained codes the summing-node
+       common mode moves by up to 80 mV, and the trim levels, held to ground
+       by 2 pF on a 10 MΩ string, lag it by 100 ns to microseconds while the
+       re-centring steps every 20 to 30 ns.
+     - serious
+     - level_a and level_b are held to level_cm, so the steps follow at once,
+       and level_cm has 0.5 pF, so it follows within about 25 ns.
+     - offset bench: ``trimmed_max_mv`` at every corner.
+   * - C7
+     - The summing-node common mode spreads from 0.457 to 0.636 V over the
+       seeds at tt, because the common-mode loop's amplifier carries the
+       offsets of its own devices.
+     - moderate
+     - None yet. The offset bench measures the slicers and trims with that
+       spread; the lane bench has no mismatch.
+     - offset bench: the operating points of each seed.

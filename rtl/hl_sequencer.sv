@@ -199,7 +199,7 @@ module hl_sequencer #(
     localparam logic [23:0] T_LMS          = 24'(2 * LMS_BLOCKS * M_BLOCK + 256);
     localparam logic [23:0] T_RESOLVE      = 24'(2 * (1 + 6 * POLISH_PASSES) * (M_BOUNDS + 4) + 256);
     localparam logic [23:0] T_EYESCAN      = 24'(2 * 32 * (M_ALIGN + M_BOUNDS + 4) + 512);
-    localparam logic [23:0] T_RECENTRE     = 24'(2 * 64 * (M_RECENTRE + 2) + 256);
+    localparam logic [23:0] T_RECENTRE     = 24'(2 * (3 * 64 * (M_RECENTRE + 2) + M_ALIGN + M_BOUNDS + 4) + 256);
     localparam logic [23:0] T_HOST_SCAN    = 24'(2 * (M_ALIGN + M_SCAN) + 256);
     localparam logic [23:0] T_SHORT        = 24'd256;
 
@@ -401,6 +401,9 @@ module hl_sequencer #(
     logic              run_marked;
 
     // Re-centring
+    logic signed [6:0] sofs_start;
+    logic [5:0]        search_distance;
+    logic              search_down;
     logic              walk_down;
     logic              active_a;
     logic              active_b;
@@ -435,6 +438,9 @@ module hl_sequencer #(
     logic [3:0]        centre_offset;
     logic signed [25:0] zero_drift;
     logic [20:0]       drift_scale;
+    logic signed [7:0] search_code;
+    logic              search_fits;
+    logic signed [8:0] map_shift;
 
     assign pulse_flat       = pulse;
     assign pinned_negative  = $signed(weight[pinned]) < 0;
@@ -458,6 +464,10 @@ module hl_sequencer #(
     assign centre           = best_start + 5'((best_length - 6'd1) >> 1);
     assign open_centre      = wide($signed(eye_upper[centre])) - wide($signed(eye_lower[centre]));
     assign centre_offset    = 4'(centre - data_pos);
+    assign search_code      = search_down ? wide(sofs_start) - $signed({2'b00, search_distance})
+                                          : wide(sofs_start) + $signed({2'b00, search_distance});
+    assign search_fits      = search_code <= 8'sd31 && search_code >= -8'sd31;
+    assign map_shift        = (9'(upper) + 9'(lower) - 9'($signed(eye_upper[centre_pos])) - 9'($signed(eye_lower[centre_pos]))) >>> 1;
 
     always_comb begin
         for (int k = 0; k < 4; k++)
@@ -743,6 +753,9 @@ module hl_sequencer #(
             score_low           <= 13'd0;
             level_step          <= 2'd1;
             level_negative      <= 1'b0;
+            sofs_start          <= 7'sd0;
+            search_distance     <= 6'd0;
+            search_down         <= 1'b0;
             walk_down           <= 1'b0;
             active_a            <= 1'b0;
             active_b            <= 1'b0;
@@ -1720,11 +1733,110 @@ module hl_sequencer #(
                     end
 
                     // --------------------------------------------------------
-                    // Slicer trims walked to errors on both sides
+                    // sofs, then the slicer trims, walked to errors on both sides
                     // --------------------------------------------------------
+                    // The delay lines' offsets reach the summing node through
+                    // the trained weights, so sofs is walked again against
+                    // slicer 0 at the trained codes. A walk that starts with
+                    // errors stops at once, so the nearest code without errors
+                    // is found first, alternately above and below.
                     S_RECENTRE: begin
                         case (step)
                             5'd0: begin
+                                sofs_start <= sofs_r;
+                                ofs0_r     <= trim0;
+                                ofs1_r     <= trim1;
+                                measure(N_RECENTRE, FILTER_ALL, 1'b0, 1'b0);
+                                step <= 5'd10;
+                            end
+                            5'd10: begin
+                                search_distance <= 6'd1;
+                                search_down     <= 1'b0;
+                                step            <= (errs0 == 12'd0) ? 5'd13 : 5'd11;
+                            end
+
+                            // Nearest open code
+                            5'd11: begin
+                                if (search_distance == 6'd63) begin
+                                    sofs_r <= sofs_start;
+                                    step   <= 5'd20;
+                                end else if (search_fits) begin
+                                    sofs_r <= 7'(search_code);
+                                    measure(N_RECENTRE, FILTER_ALL, 1'b0, 1'b0);
+                                    step <= 5'd12;
+                                end else begin
+                                    search_down <= !search_down;
+                                    if (search_down) search_distance <= search_distance + 6'd1;
+                                end
+                            end
+                            5'd12: begin
+                                if (errs0 == 12'd0) begin
+                                    sofs_start <= sofs_r;
+                                    step       <= 5'd13;
+                                end else begin
+                                    search_down <= !search_down;
+                                    if (search_down) search_distance <= search_distance + 6'd1;
+                                    step <= 5'd11;
+                                end
+                            end
+
+                            // sofs walk
+                            5'd13: begin
+                                walk_down <= 1'b0;
+                                walk_a    <= sofs_start + 7'sd1;
+                                active_a  <= sofs_start != 7'sd31;
+                                high_a    <= 7'sd31;
+                                low_a     <= -7'sd31;
+                                step      <= 5'd14;
+                            end
+                            5'd14: begin
+                                if (!active_a) begin
+                                    if (walk_down) step <= 5'd16;
+                                    else begin
+                                        walk_down <= 1'b1;
+                                        walk_a    <= sofs_start - 7'sd1;
+                                        active_a  <= sofs_start != -7'sd31;
+                                    end
+                                end else begin
+                                    sofs_r <= walk_a;
+                                    measure(N_RECENTRE, FILTER_ALL, 1'b0, 1'b0);
+                                    step <= 5'd15;
+                                end
+                            end
+                            5'd15: begin
+                                if (errs0 != 12'd0) begin
+                                    active_a <= 1'b0;
+                                    if (walk_down) low_a  <= walk_a + 7'sd1;
+                                    else           high_a <= walk_a - 7'sd1;
+                                end else if (walk_a == (walk_down ? -7'sd31 : 7'sd31)) begin
+                                    active_a <= 1'b0;
+                                    if (walk_down) low_a  <= walk_a;
+                                    else           high_a <= walk_a;
+                                end else begin
+                                    walk_a <= walk_down ? walk_a - 7'sd1 : walk_a + 7'sd1;
+                                end
+                                step <= 5'd14;
+                            end
+
+                            // The monitor sees the sofs move as well, so the
+                            // boundaries at the eye centre are measured again and
+                            // the whole map moves by the shift of their midpoint.
+                            5'd16: begin
+                                sofs_r <= 7'((wide(high_a) + wide(low_a)) >>> 1);
+                                go_to(centre_pos);
+                                call(SUB_ALIGN, 5'd17);
+                            end
+                            5'd17: call(SUB_BOUNDS, 5'd18);
+                            5'd18: begin
+                                for (int k = 0; k < 32; k++) begin
+                                    eye_upper[k] <= map_clamp(9'($signed(eye_upper[k])) + map_shift, -9'sd32, 9'sd31);
+                                    eye_lower[k] <= map_clamp(9'($signed(eye_lower[k])) + map_shift, -9'sd31, 9'sd32);
+                                end
+                                step <= 5'd20;
+                            end
+
+                            // Trim walks
+                            5'd20: begin
                                 walk_down <= 1'b0;
                                 walk_a    <= trim0 + 7'sd1;
                                 walk_b    <= trim1 + 7'sd1;
@@ -1734,11 +1846,11 @@ module hl_sequencer #(
                                 high_b    <= 7'sd31;
                                 low_a     <= -7'sd31;
                                 low_b     <= -7'sd31;
-                                step      <= 5'd1;
+                                step      <= 5'd21;
                             end
-                            5'd1: begin
+                            5'd21: begin
                                 if (!active_a && !active_b) begin
-                                    if (walk_down) step <= 5'd3;
+                                    if (walk_down) step <= 5'd23;
                                     else begin
                                         walk_down <= 1'b1;
                                         walk_a    <= trim0 - 7'sd1;
@@ -1750,10 +1862,10 @@ module hl_sequencer #(
                                     ofs0_r <= active_a ? walk_a : trim0;
                                     ofs1_r <= active_b ? walk_b : trim1;
                                     measure(N_RECENTRE, FILTER_ALL, 1'b0, 1'b0);
-                                    step <= 5'd2;
+                                    step <= 5'd22;
                                 end
                             end
-                            5'd2: begin
+                            5'd22: begin
                                 if (active_a) begin
                                     if (errs0 != 12'd0) begin
                                         active_a <= 1'b0;
@@ -1780,7 +1892,7 @@ module hl_sequencer #(
                                         walk_b <= walk_down ? walk_b - 7'sd1 : walk_b + 7'sd1;
                                     end
                                 end
-                                step <= 5'd1;
+                                step <= 5'd21;
                             end
                             default: begin
                                 trim0          <= 7'((wide(high_a) + wide(low_a)) >>> 1);
@@ -1846,6 +1958,13 @@ module hl_sequencer #(
         logic signed [6:0] v;
         v = $signed({1'b0, sar}) - 7'sd32;
         return (v < 0) ? v + 7'sd1 : v;
+    endfunction
+
+    function automatic logic [6:0] map_clamp(input logic signed [8:0] value, input logic signed [8:0] low,
+                                            input logic signed [8:0] high);
+        if (value > high)     return 7'(high);
+        else if (value < low) return 7'(low);
+        else                  return 7'(value);
     endfunction
 
     function automatic logic at_end(input logic signed [6:0] code);

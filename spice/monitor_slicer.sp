@@ -58,43 +58,43 @@ Rcm_n     in_n     level_cm {100k*rscale}                 $ 100 kohm: matches Rc
 Rlevel_b  level_cm level_b  {2.0meg*rscale}               $ level_b: 110 mV, a fin on it is a step
 Rlevel_a  level_b  level_a  {0.29meg*rscale}              $ level_a: 126 mV below level_cm
 Rlevel_v  level_a  vss      {7.71meg*rscale}              $ 10 Mohm in all, 55 nA
-Clevel_c  level_cm vss      {2p*cscale}                   $ 2 pF: a 32 fF gate hold moves it 2 mV, 20 fF let it jump 70 mV
-Clevel_a  level_a  vss      {2p*cscale}                   $ 2 pF: a 32 fF gate hold moves it 2 mV, 20 fF let it jump 70 mV
-Clevel_b  level_b  vss      {2p*cscale}                   $ 2 pF: a 32 fF gate hold moves it 2 mV, 20 fF let it jump 70 mV
+Clevel_c  level_cm vss      {0.5p*cscale}                 $ 0.5 pF: follows the input common mode within 25 ns
+Clevel_a  level_a  level_cm {2p*cscale}                   $ 2 pF to level_cm: the step follows a common-mode move at once
+Clevel_b  level_b  level_cm {2p*cscale}                   $ 2 pF to level_cm: the step follows a common-mode move at once
 
 Nsign_n   sign_b   thr5     vss      vss      nmos_lvt  l=20n nfin=1          $ 1 fin: static control
 + asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nsign_p   sign_b   thr5     vdd      vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static control
 + asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nstep_pah step_pa  sign_b   level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nstep_pal step_pa  thr5     level_a  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nstep_nah step_na  thr5     level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nstep_nal step_na  sign_b   level_a  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nstep_pbh step_pb  sign_b   level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nstep_pbl step_pb  thr5     level_b  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nstep_nbh step_nb  thr5     level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nstep_nbl step_nb  sign_b   level_b  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nstep_pah step_pa  sign_b   level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nstep_pal step_pa  thr5     level_a  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nstep_nah step_na  thr5     level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nstep_nal step_na  sign_b   level_a  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nstep_pbh step_pb  sign_b   level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nstep_pbl step_pb  thr5     level_b  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nstep_nbh step_nb  thr5     level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nstep_nbl step_nb  sign_b   level_b  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
 
 Nnot4_n   not4     thr4     vss      vss      nmos_lvt  l=20n nfin=1          $ 1 fin: static control
 + asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nnot4_p   not4     thr4     vdd      vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static control
 + asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Non_p4    gate_p4  not4     step_pa  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nidle_p4  gate_p4  thr4     level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Non_n4    gate_n4  not4     step_na  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nidle_n4  gate_n4  thr4     level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Non_p4    gate_p4  not4     step_pa  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nidle_p4  gate_p4  thr4     level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Non_n4    gate_n4  not4     step_na  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nidle_n4  gate_n4  thr4     level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
 Nleg_p4   mid_p    gate_p4  tail     vss      nmos_lvt  l=20n nfin=16         $ 16 fins on level a: 16 steps
 + asej=1.1664e-14 adej=1.1664e-14 psej=9.18e-07 pdej=9.18e-07
 Chold_p4  gate_p4  vss      {32f*cscale}                  $ 32 fF: 2 fF a fin holds the gate against tail kick
@@ -106,14 +106,14 @@ Nnot3_n   not3     thr3     vss      vss      nmos_lvt  l=20n nfin=1          $ 
 + asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nnot3_p   not3     thr3     vdd      vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static control
 + asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Non_p3    gate_p3  not3     step_pa  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nidle_p3  gate_p3  thr3     level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Non_n3    gate_n3  not3     step_na  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nidle_n3  gate_n3  thr3     level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Non_p3    gate_p3  not3     step_pa  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nidle_p3  gate_p3  thr3     level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Non_n3    gate_n3  not3     step_na  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nidle_n3  gate_n3  thr3     level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
 Nleg_p3   mid_p    gate_p3  tail     vss      nmos_lvt  l=20n nfin=8          $ 8 fins on level a: 8 steps
 + asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
 Chold_p3  gate_p3  vss      {16f*cscale}                  $ 16 fF: 2 fF a fin holds the gate against tail kick
@@ -125,14 +125,14 @@ Nnot2_n   not2     thr2     vss      vss      nmos_lvt  l=20n nfin=1          $ 
 + asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nnot2_p   not2     thr2     vdd      vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static control
 + asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Non_p2    gate_p2  not2     step_pa  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nidle_p2  gate_p2  thr2     level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Non_n2    gate_n2  not2     step_na  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nidle_n2  gate_n2  thr2     level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Non_p2    gate_p2  not2     step_pa  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nidle_p2  gate_p2  thr2     level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Non_n2    gate_n2  not2     step_na  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nidle_n2  gate_n2  thr2     level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
 Nleg_p2   mid_p    gate_p2  tail     vss      nmos_lvt  l=20n nfin=4          $ 4 fins on level a: 4 steps
 + asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
 Chold_p2  gate_p2  vss      {8f*cscale}                   $ 8 fF: 2 fF a fin holds the gate against tail kick
@@ -144,14 +144,14 @@ Nnot1_n   not1     thr1     vss      vss      nmos_lvt  l=20n nfin=1          $ 
 + asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nnot1_p   not1     thr1     vdd      vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static control
 + asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Non_p1    gate_p1  not1     step_pb  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nidle_p1  gate_p1  thr1     level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Non_n1    gate_n1  not1     step_nb  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nidle_n1  gate_n1  thr1     level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Non_p1    gate_p1  not1     step_pb  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nidle_p1  gate_p1  thr1     level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Non_n1    gate_n1  not1     step_nb  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nidle_n1  gate_n1  thr1     level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
 Nleg_p1   mid_p    gate_p1  tail     vss      nmos_lvt  l=20n nfin=2          $ 2 fins on level b: 2 steps
 + asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Chold_p1  gate_p1  vss      {4f*cscale}                   $ 4 fF: 2 fF a fin holds the gate against tail kick
@@ -163,14 +163,14 @@ Nnot0_n   not0     thr0     vss      vss      nmos_lvt  l=20n nfin=1          $ 
 + asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nnot0_p   not0     thr0     vdd      vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static control
 + asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Non_p0    gate_p0  not0     step_pb  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nidle_p0  gate_p0  thr0     level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Non_n0    gate_n0  not0     step_nb  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nidle_n0  gate_n0  thr0     level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Non_p0    gate_p0  not0     step_pb  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nidle_p0  gate_p0  thr0     level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Non_n0    gate_n0  not0     step_nb  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nidle_n0  gate_n0  thr0     level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 2 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
 Nleg_p0   mid_p    gate_p0  tail     vss      nmos_lvt  l=20n nfin=1          $ 1 fin on level b: 1 step
 + asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Chold_p0  gate_p0  vss      {2f*cscale}                   $ 2 fF: 2 fF a fin holds the gate against tail kick

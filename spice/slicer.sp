@@ -63,43 +63,43 @@ Rcm_n     in_n     level_cm {100k*rscale}                 $ 100 kohm: matches Rc
 Rlevel_b  level_cm level_b  {1.31meg*rscale}              $ level_b: 72 mV, a fin on it is a step
 Rlevel_a  level_b  level_a  {1.05meg*rscale}              $ level_a: 130 mV below level_cm
 Rlevel_v  level_a  vss      {7.64meg*rscale}              $ 10 Mohm in all, 55 nA
-Clevel_c  level_cm vss      {2p*cscale}                   $ 2 pF: a 24 fF gate hold moves it 1.5 mV, 20 fF let it jump 70 mV
-Clevel_a  level_a  vss      {2p*cscale}                   $ 2 pF: a 24 fF gate hold moves it 1.5 mV, 20 fF let it jump 70 mV
-Clevel_b  level_b  vss      {2p*cscale}                   $ 2 pF: a 24 fF gate hold moves it 1.5 mV, 20 fF let it jump 70 mV
+Clevel_c  level_cm vss      {0.5p*cscale}                 $ 0.5 pF: follows the input common mode within 25 ns
+Clevel_a  level_a  level_cm {2p*cscale}                   $ 2 pF to level_cm: the step follows a common-mode move at once
+Clevel_b  level_b  level_cm {2p*cscale}                   $ 2 pF to level_cm: the step follows a common-mode move at once
 
 Nsign_n   sign_b   ofs5     vss      vss      nmos_lvt  l=20n nfin=1          $ 1 fin: static control
 + asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nsign_p   sign_b   ofs5     vdd      vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static control
 + asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nstep_pah step_pa  ofs5     level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nstep_pal step_pa  sign_b   level_a  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nstep_nah step_na  sign_b   level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nstep_nal step_na  ofs5     level_a  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nstep_pbh step_pb  ofs5     level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nstep_pbl step_pb  sign_b   level_b  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nstep_nbh step_nb  sign_b   level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nstep_nbl step_nb  ofs5     level_b  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nstep_pah step_pa  ofs5     level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nstep_pal step_pa  sign_b   level_a  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nstep_nah step_na  sign_b   level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nstep_nal step_na  ofs5     level_a  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nstep_pbh step_pb  ofs5     level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nstep_pbl step_pb  sign_b   level_b  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nstep_nbh step_nb  sign_b   level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nstep_nbl step_nb  ofs5     level_b  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
 
 Nnot4_n   not4     ofs4     vss      vss      nmos_lvt  l=20n nfin=1          $ 1 fin: static control
 + asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nnot4_p   not4     ofs4     vdd      vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static control
 + asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Non_p4    gate_p4  not4     step_pa  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nidle_p4  gate_p4  ofs4     level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Non_n4    gate_n4  not4     step_na  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nidle_n4  gate_n4  ofs4     level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Non_p4    gate_p4  not4     step_pa  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nidle_p4  gate_p4  ofs4     level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Non_n4    gate_n4  not4     step_na  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nidle_n4  gate_n4  ofs4     level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
 Nleg_p4   mid_p    gate_p4  tail     vss      nmos_lvt  l=20n nfin=12         $ 12 fins on level a: 16 steps
 + asej=8.748e-15 adej=8.748e-15 psej=7.02e-07 pdej=7.02e-07
 Chold_p4  gate_p4  vss      {24f*cscale}                  $ 24 fF: 2 fF a fin holds the gate against tail kick
@@ -111,14 +111,14 @@ Nnot3_n   not3     ofs3     vss      vss      nmos_lvt  l=20n nfin=1          $ 
 + asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nnot3_p   not3     ofs3     vdd      vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static control
 + asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Non_p3    gate_p3  not3     step_pa  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nidle_p3  gate_p3  ofs3     level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Non_n3    gate_n3  not3     step_na  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nidle_n3  gate_n3  ofs3     level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Non_p3    gate_p3  not3     step_pa  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nidle_p3  gate_p3  ofs3     level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Non_n3    gate_n3  not3     step_na  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nidle_n3  gate_n3  ofs3     level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
 Nleg_p3   mid_p    gate_p3  tail     vss      nmos_lvt  l=20n nfin=6          $ 6 fins on level a: 8 steps
 + asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07
 Chold_p3  gate_p3  vss      {12f*cscale}                  $ 12 fF: 2 fF a fin holds the gate against tail kick
@@ -130,14 +130,14 @@ Nnot2_n   not2     ofs2     vss      vss      nmos_lvt  l=20n nfin=1          $ 
 + asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nnot2_p   not2     ofs2     vdd      vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static control
 + asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Non_p2    gate_p2  not2     step_pa  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nidle_p2  gate_p2  ofs2     level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Non_n2    gate_n2  not2     step_na  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nidle_n2  gate_n2  ofs2     level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Non_p2    gate_p2  not2     step_pa  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nidle_p2  gate_p2  ofs2     level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Non_n2    gate_n2  not2     step_na  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nidle_n2  gate_n2  ofs2     level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
 Nleg_p2   mid_p    gate_p2  tail     vss      nmos_lvt  l=20n nfin=3          $ 3 fins on level a: 4 steps
 + asej=2.187e-15 adej=2.187e-15 psej=2.16e-07 pdej=2.16e-07
 Chold_p2  gate_p2  vss      {6f*cscale}                   $ 6 fF: 2 fF a fin holds the gate against tail kick
@@ -149,14 +149,14 @@ Nnot1_n   not1     ofs1     vss      vss      nmos_lvt  l=20n nfin=1          $ 
 + asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nnot1_p   not1     ofs1     vdd      vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static control
 + asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Non_p1    gate_p1  not1     step_pb  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nidle_p1  gate_p1  ofs1     level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Non_n1    gate_n1  not1     step_nb  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nidle_n1  gate_n1  ofs1     level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Non_p1    gate_p1  not1     step_pb  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nidle_p1  gate_p1  ofs1     level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Non_n1    gate_n1  not1     step_nb  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nidle_n1  gate_n1  ofs1     level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
 Nleg_p1   mid_p    gate_p1  tail     vss      nmos_lvt  l=20n nfin=2          $ 2 fins on level b: 2 steps
 + asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Chold_p1  gate_p1  vss      {4f*cscale}                   $ 4 fF: 2 fF a fin holds the gate against tail kick
@@ -168,14 +168,14 @@ Nnot0_n   not0     ofs0     vss      vss      nmos_lvt  l=20n nfin=1          $ 
 + asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nnot0_p   not0     ofs0     vdd      vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static control
 + asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Non_p0    gate_p0  not0     step_pb  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nidle_p0  gate_p0  ofs0     level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Non_n0    gate_n0  not0     step_nb  vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Nidle_n0  gate_n0  ofs0     level_cm vdd      pmos_lvt  l=20n nfin=1          $ 1 fin: static level
-+ asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Non_p0    gate_p0  not0     step_pb  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nidle_p0  gate_p0  ofs0     level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Non_n0    gate_n0  not0     step_nb  vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nidle_n0  gate_n0  ofs0     level_cm vdd      pmos_slvt l=20n nfin=4          $ 4 fins SLVT: leg gate within 1 % in 1 ns at ss_cold
++ asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
 Nleg_p0   mid_p    gate_p0  tail     vss      nmos_lvt  l=20n nfin=1          $ 1 fin on level b: 1 step
 + asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Chold_p0  gate_p0  vss      {2f*cscale}                   $ 2 fF: 2 fF a fin holds the gate against tail kick

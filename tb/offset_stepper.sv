@@ -5,7 +5,8 @@
 
 module offset_stepper #(
     parameter int WARMUP_TICKS = 2,
-    parameter int STEP_TICKS   = 2
+    parameter int STEP_TICKS   = 2,
+    parameter int SOFS_TICKS   = 2
 ) (
     input  logic [4:0]  sense,
     output logic [25:0] codes
@@ -18,11 +19,12 @@ module offset_stepper #(
     // codes = {cal, trained, ofse[5:0], ofso[5:0], sofs[5:0], thr[5:0]}
     // Each tick falls where its slicer's last decision is settled and its
     // next one has not begun, so the two data slicers step on their own ticks.
-    localparam logic [2:0] P_SLICER   = 3'd0;
-    localparam logic [2:0] P_SOFS     = 3'd1;
-    localparam logic [2:0] P_MONZERO  = 3'd2;
-    localparam logic [2:0] P_RECENTRE = 3'd3;
-    localparam logic [2:0] P_HOLD     = 3'd4;
+    localparam logic [2:0] P_SLICER       = 3'd0;
+    localparam logic [2:0] P_SOFS         = 3'd1;
+    localparam logic [2:0] P_MONZERO      = 3'd2;
+    localparam logic [2:0] P_SOFS_TRAINED = 3'd3;
+    localparam logic [2:0] P_RECENTRE     = 3'd4;
+    localparam logic [2:0] P_HOLD         = 3'd5;
 
     logic              cal;
     logic              trained;
@@ -46,6 +48,7 @@ module offset_stepper #(
     int          wait_b;
 
     int          decisions;
+    logic        last;
 
     // ------------------------------------------------------------------------
     // Code helpers, as in the sequencer
@@ -104,16 +107,9 @@ module offset_stepper #(
             P_SLICER, P_RECENTRE: begin
                 if (!done_a && wait_a >= STEP_TICKS) begin
                     report("even", sense[2]);
-                    if (sense[2] === 1'b0) sar_a = sar_a | (6'd1 << bit_a);
                     wait_a = 0;
-                    if (bit_a == 3'd0) begin
-                        done_a = 1'b1;
-                        ofse   = rounded(sar_a);
-                        $display("final %s ofs0 = %0d", phase == P_SLICER ? "slicer" : "recentre", ofse);
-                    end else begin
-                        bit_a = bit_a - 3'd1;
-                        ofse  = trial_code(sar_a, bit_a);
-                    end
+                    decide(sar_a, bit_a, sense[2] === 1'b0, ofse, done_a);
+                    if (done_a) $display("final %s ofs0 = %0d", phase == P_SLICER ? "slicer" : "recentre", ofse);
                 end else if (done_a && done_b) begin
                     if (phase == P_SLICER) begin
                         cal    = 1'b0;
@@ -128,40 +124,42 @@ module offset_stepper #(
             end
 
             // summing-node offset against slicer 0, a 0 moves sofs up
-            P_SOFS: if (wait_a >= STEP_TICKS) begin
+            // At the trained codes this search stands in for the walk to
+            // errors, since a symmetric eye is centred where slicer 0
+            // switches at zero signal.
+            P_SOFS, P_SOFS_TRAINED: if (wait_a >= SOFS_TICKS) begin
                 report("sofs", sense[2]);
-                if (sense[2] === 1'b0) sar_a = sar_a | (6'd1 << bit_a);
                 wait_a = 0;
-                if (bit_a == 3'd0) begin
-                    sofs  = rounded(sar_a);
-                    $display("final sofs = %0d", sofs);
-                    phase = P_MONZERO;
-                    start_a();
-                    thr   = trial_code(6'd0, 3'd5);
-                end else begin
-                    bit_a = bit_a - 3'd1;
-                    sofs  = trial_code(sar_a, bit_a);
+                decide(sar_a, bit_a, sense[2] === 1'b0, sofs, last);
+                if (last) begin
+                    if (phase == P_SOFS) begin
+                        $display("final sofs = %0d", sofs);
+                        phase = P_MONZERO;
+                        start_a();
+                        thr   = trial_code(6'd0, 3'd5);
+                    end else begin
+                        $display("final recentre sofs = %0d", sofs);
+                        phase     = P_RECENTRE;
+                        start_a();
+                        ofse      = trial_code(6'd0, 3'd5);
+                        ofso      = trial_code(6'd0, 3'd5);
+                        done_b    = 1'b0;
+                        restart_b = 1'b1;
+                    end
                 end
             end
 
             // monitor zero against the summing node, a 1 moves thr up
             P_MONZERO: if (wait_a >= STEP_TICKS) begin
                 report("thr", sense[0]);
-                if (sense[0] === 1'b1) sar_a = sar_a | (6'd1 << bit_a);
                 wait_a = 0;
-                if (bit_a == 3'd0) begin
-                    thr       = rounded(sar_a);
+                decide(sar_a, bit_a, sense[0] === 1'b1, thr, last);
+                if (last) begin
                     $display("final thr = %0d", thr);
-                    phase     = P_RECENTRE;
-                    trained   = 1'b1;
+                    phase   = P_SOFS_TRAINED;
+                    trained = 1'b1;
                     start_a();
-                    ofse      = trial_code(6'd0, 3'd5);
-                    ofso      = trial_code(6'd0, 3'd5);
-                    done_b    = 1'b0;
-                    restart_b = 1'b1;
-                end else begin
-                    bit_a = bit_a - 3'd1;
-                    thr   = trial_code(sar_a, bit_a);
+                    sofs    = trial_code(6'd0, 3'd5);
                 end
             end
 
@@ -183,16 +181,9 @@ module offset_stepper #(
         end
         if ((phase == P_SLICER || phase == P_RECENTRE) && !done_b && wait_b >= STEP_TICKS) begin
             report("odd", sense[1]);
-            if (sense[1] === 1'b0) sar_b = sar_b | (6'd1 << bit_b);
             wait_b = 0;
-            if (bit_b == 3'd0) begin
-                done_b = 1'b1;
-                ofso   = rounded(sar_b);
-                $display("final %s ofs1 = %0d", phase == P_SLICER ? "slicer" : "recentre", ofso);
-            end else begin
-                bit_b = bit_b - 3'd1;
-                ofso  = trial_code(sar_b, bit_b);
-            end
+            decide(sar_b, bit_b, sense[1] === 1'b0, ofso, done_b);
+            if (done_b) $display("final %s ofs1 = %0d", phase == P_SLICER ? "slicer" : "recentre", ofso);
         end
     end
 
@@ -204,6 +195,18 @@ module offset_stepper #(
         bit_a  = 3'd5;
         done_a = 1'b0;
         wait_a = 0;
+    endtask
+
+    // one decision of a search, done once bit 0 is decided
+    task automatic decide(inout logic [5:0] sar, inout logic [2:0] index, input logic up,
+                          inout logic signed [6:0] code, output logic done);
+        if (up) sar = sar | (6'd1 << index);
+        done = index == 3'd0;
+        if (done) code = rounded(sar);
+        else begin
+            index = index - 3'd1;
+            code  = trial_code(sar, index);
+        end
     endtask
 
     task automatic report(input string search, input logic decision);

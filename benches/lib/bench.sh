@@ -159,6 +159,27 @@ bench_clock() {
   echo "R${name}s ${name}_s ${name} 50"
 }
 
+# clock receivers and the three slicers on the summing node; the offset
+# bench clocks the monitor and gives each instance its own cell, because its
+# mismatch is drawn per instance
+slicer_pair() {
+  local monitor_clock=${1:-0} own=${2:-}
+  local clk0=clk_rx clk180=clk_rx even=slicer odd=slicer mon=monitor_slicer
+  if [[ -n $own ]]; then
+    clk0+=_xclk0; clk180+=_xclk180; even+=_xeven; odd+=_xodd; mon+=_xmon
+  fi
+  cat <<END
+xclk0   clk_d0   clk0   vdd 0 $clk0
+xclk180 clk_d180 clk180 vdd 0 $clk180
+xeven   sum_p sum_n clk0   cal ofse5 ofse4 ofse3 ofse2 ofse1 ofse0 d_even d_even_b vdd 0 $even
+xodd    sum_p sum_n clk180 cal ofso5 ofso4 ofso3 ofso2 ofso1 ofso0 d_odd  d_odd_b  vdd 0 $odd
+xmon    sum_p sum_n $monitor_clock thr5 thr4 thr3 thr2 thr1 thr0 mon_q mon_q_b vdd 0 $mon
+Cdeven  d_even 0 3f
+Cdodd   d_odd  0 3f
+Cmon    mon_q  0 3f
+END
+}
+
 # ----------------------------------------------------------------------------
 # Monitor phases and codes
 # ----------------------------------------------------------------------------

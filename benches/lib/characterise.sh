@@ -15,6 +15,16 @@ max_step_ps=5            # within 0.48 % of the peak of a 2 ps run, tt and ff_co
 # keep every gap across 20 to 40 ps under 10 ps at every corner.
 spacings=(11 25 28 45 61)
 
+# Large-signal runs: a run of ones as long as the longest of PRBS7 at three
+# fractions of the line amplitude, at one middle spacing. At ss_hot and full
+# amplitude the peak over its linear value moves by about 0.01 between dly 11
+# and 61, so one spacing serves all. Only the settled part of a run is used,
+# so its record stops 250 ps after the run.
+large_spacing=28
+large_tx_scales=(0.5 0.75 1)
+large_run_bits=7
+large_after_ps=250
+
 bisection_steps=10       # 0.5 mV from the ±256 mV bracket
 bracket_mv=256
 
@@ -64,11 +74,12 @@ Cacn  txpad_n pad_n $coupling_cap
 END
 }
 
-# one-UI pulse with the bench edges, centred on its bit boundaries
+# pulse of whole UIs with the bench edges, centred on its bit boundaries
 pulse_source() {
-  awk -v t0="$tx_start_ps" -v ui="$ui_ps" -v e="$tx_edge_ps" -v a="$tx_level" -v k="$tx_scale" -v s="$1" '
-    BEGIN { v = a * k * s
-            printf "PWL(0 0 %gp 0 %gp %g %gp %g %gp 0)\n", t0 - e / 2, t0 + e / 2, v, t0 + ui - e / 2, v, t0 + ui + e / 2 }'
+  local sign=$1 scale=${2:-$tx_scale} bits=${3:-1}
+  awk -v t0="$tx_start_ps" -v ui="$ui_ps" -v e="$tx_edge_ps" -v a="$tx_level" -v k="$scale" -v s="$sign" -v n="$bits" '
+    BEGIN { v = a * k * s; w = n * ui
+            printf "PWL(0 0 %gp 0 %gp %g %gp %g %gp 0)\n", t0 - e / 2, t0 + e / 2, v, t0 + w - e / 2, v, t0 + w + e / 2 }'
 }
 
 direct_fixture() {
@@ -278,6 +289,40 @@ tap_responses() {
   done
 }
 
+# tap k alone at +15 driven by the run, read against the small-signal record
+# of the same spacing
+large_deck() {
+  local k=$1 scale=$2 name=$3
+  w=(0 0 0 0); w[k]=15; dly=$large_spacing; sofs=0
+  direct_fixture "tap $k, run of $large_run_bits ones at $scale of the line amplitude, dly $large_spacing, direct transmitter" \
+    "$(pulse_source 1 "$scale" "$large_run_bits")" "$(pulse_source -1 "$scale" "$large_run_bits")"
+  nodesets "$large_spacing" "xvtga$k" block_taps.txt
+  echo ".control"
+  echo "set filetype=ascii"
+  echo "tran 1p $(( tx_start_ps + large_run_bits * ui_ps + large_after_ps ))p 0 ${max_step_ps}p"
+  echo "write $name.raw v(sum_p) v(sum_n) v(pad_p) v(pad_n)"
+  echo "echo large complete"
+  echo ".endc"
+  echo ".end"
+}
+
+large_runs() {
+  local k scale name
+  for scale in "${large_tx_scales[@]}"; do
+    for k in 0 1 2 3; do
+      name=large_a$(awk -v s="$scale" 'BEGIN { printf "%.0f", 100 * s }')_k$k
+      large_deck "$k" "$scale" "$name" >"$name.sp"
+      simulate "$name.sp" "large complete"
+    done
+  done
+}
+
+compression_fit() {
+  "$root/build/model/link/hl_link" compression --char "$PWD" >compression.out 2>compression.err \
+    || fail "compression fit failed (see $PWD/compression.err)"
+  cat compression.out
+}
+
 # time, summing-node and pad differentials from an ASCII raw file
 raw_columns() {
   awk '
@@ -429,6 +474,9 @@ params_file() {
     cat slicers.out
     grep '^sofs_lsb_mv ' sofs.out
     echo "spacings = $(IFS=,; echo "${spacings[*]}")"
+    echo "large_spacing = $large_spacing"
+    echo "large_tx_scales = $(IFS=,; echo "${large_tx_scales[*]}")"
+    echo "large_run_bits = $large_run_bits"
     echo "corner = ${SIGNOFF_CORNER:?}"
   } >params.txt
 }

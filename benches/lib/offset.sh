@@ -127,19 +127,6 @@ bench_clocks() {
   bench_clock clk_d180 "$(( clock_ps + ui_ps ))"
 }
 
-slicers() {
-  cat <<END
-xclk0   clk_d0   clk0   vdd 0 clk_rx_xclk0
-xclk180 clk_d180 clk180 vdd 0 clk_rx_xclk180
-xeven   sum_p sum_n clk0   cal ofse5 ofse4 ofse3 ofse2 ofse1 ofse0 d_even d_even_b vdd 0 slicer_xeven
-xodd    sum_p sum_n clk180 cal ofso5 ofso4 ofso3 ofso2 ofso1 ofso0 d_odd  d_odd_b  vdd 0 slicer_xodd
-xmon    sum_p sum_n clk0   thr5 thr4 thr3 thr2 thr1 thr0 mon_q mon_q_b vdd 0 monitor_slicer_xmon
-Cdeven  d_even 0 3f
-Cdodd   d_odd  0 3f
-Cmon    mon_q  0 3f
-END
-}
-
 # static codes: ofse ofso sofs thr (signed), all 0 unless given
 trim_sources() {
   local codes=(${1:-0 0 0 0}) names=(ofse ofso sofs thr) index

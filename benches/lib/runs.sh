@@ -123,18 +123,6 @@ weight_tables() {
 # ----------------------------------------------------------------------------
 ffe_bits=160
 
-slicer_pair() {
-  cat <<END
-xclk0   clk_d0   clk0   vdd 0 clk_rx
-xclk180 clk_d180 clk180 vdd 0 clk_rx
-xeven   sum_p sum_n clk0   cal ofse5 ofse4 ofse3 ofse2 ofse1 ofse0 d_even d_even_b vdd 0 slicer
-xodd    sum_p sum_n clk180 cal ofso5 ofso4 ofso3 ofso2 ofso1 ofso0 d_odd  d_odd_b  vdd 0 slicer
-xmon    sum_p sum_n 0 thr5 thr4 thr3 thr2 thr1 thr0 mon_q mon_q_b vdd 0 monitor_slicer
-Cdeven  d_even 0 3f
-Cdodd   d_odd  0 3f
-END
-}
-
 # supply current of the FFE alone and the summing common mode in one mode
 ffe_operating_point() {
   local name=$1

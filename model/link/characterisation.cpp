@@ -176,7 +176,7 @@ MonitorTable read_monitor_table(const std::string& path) {
 // ----------------------------------------------------------------------------
 // Tap responses
 // ----------------------------------------------------------------------------
-TapRecord read_tap_record(const std::string& raw_path, double t_pulse, double lead, double dt) {
+TapRecord read_tap_record(const std::string& raw_path, double t_pulse, double lead, double dt, bool whole_response) {
     const RawFile raw = RawFile::read(raw_path);
     const auto& time = raw.time();
     std::vector<double> sum(time.size()), pad(time.size());
@@ -192,7 +192,7 @@ TapRecord read_tap_record(const std::string& raw_path, double t_pulse, double le
     }
     const double first = t_pulse - lead;
     if (time.front() > first) throw std::runtime_error(raw_path + ": run starts after the pulse");
-    if (time.back() < t_pulse + kShortestRecord)
+    if (whole_response && time.back() < t_pulse + kShortestRecord)
         throw std::runtime_error(raw_path + ": run ends less than 1 ns after the pulse");
 
     TapRecord record;
@@ -215,10 +215,102 @@ TapRecord read_tap_record(const std::string& raw_path, double t_pulse, double le
         if (i + tail_points >= record.sum.size()) tail = std::max(tail, std::abs(record.sum[i]));
     }
     if (!(peak > 0)) throw std::runtime_error(raw_path + ": no response at the summing node");
-    if (tail > kTailLimit * peak)
+    if (whole_response && tail > kTailLimit * peak)
         throw std::runtime_error(raw_path + ": response still at " + std::to_string(100 * tail / peak) +
                                  " % of its peak when the record ends");
     return record;
+}
+
+// ----------------------------------------------------------------------------
+// Large-signal runs
+// ----------------------------------------------------------------------------
+std::vector<double> run_prediction(const TapRecord& small, double ratio, int run_bits, double ui) {
+    const long steps = std::lround(ui / small.dt);
+    if (run_bits < 1 || std::abs(ui / small.dt - static_cast<double>(steps)) > 1e-6)
+        throw std::runtime_error("run_prediction: bad run length or a UI that is not a whole number of steps");
+    std::vector<double> prediction(small.sum.size(), 0.0);
+    for (int n = 0; n < run_bits; ++n)
+        for (std::size_t i = static_cast<std::size_t>(n * steps); i < prediction.size(); ++i)
+            prediction[i] += ratio * small.sum[i - static_cast<std::size_t>(n * steps)];
+    return prediction;
+}
+
+std::array<double, 2> settled_levels(const std::vector<double>& prediction, const std::vector<double>& recorded) {
+    constexpr double kSettled = 0.9;
+    const std::size_t points = std::min(prediction.size(), recorded.size());
+    double peak = 0;
+    for (std::size_t i = 0; i < points; ++i) peak = std::max(peak, prediction[i]);
+    if (!(peak > 0)) throw std::runtime_error("settled_levels: no positive run in the prediction");
+    double linear = 0, level = 0;
+    long count = 0;
+    for (std::size_t i = 0; i < points; ++i)
+        if (prediction[i] >= kSettled * peak) {
+            linear += prediction[i];
+            level += recorded[i];
+            ++count;
+        }
+    return {linear / static_cast<double>(count), level / static_cast<double>(count)};
+}
+
+// For each knee p on a grid, S is scanned over u = 1 / S from 0 (linear) to
+// 4 over the largest level and refined by golden section, and the pair with
+// the least squared error over the amplitudes is kept.
+CompressionFit fit_compression(const std::vector<double>& linear, const std::vector<double>& recorded) {
+    constexpr double kKneeLow = 1.0, kKneeHigh = 10.0, kKneeStep = 0.05;
+    constexpr int kScan = 200;
+    constexpr int kRefine = 50;
+    if (linear.size() != recorded.size() || linear.size() < 2)
+        throw std::runtime_error("fit_compression: needs the same number of levels, two or more");
+    double largest = 0;
+    for (std::size_t j = 0; j < linear.size(); ++j) {
+        if (!(linear[j] > 0) || !(recorded[j] > 0)) throw std::runtime_error("fit_compression: levels must be positive");
+        largest = std::max(largest, linear[j]);
+    }
+
+    auto error = [&](double u, double p) {
+        Compression law;
+        law.saturation = u > 0 ? 1.0 / u : kLinear;
+        law.knee = p;
+        double sum = 0;
+        for (std::size_t j = 0; j < linear.size(); ++j) {
+            const double d = law(linear[j]) - recorded[j];
+            sum += d * d;
+        }
+        return sum;
+    };
+
+    CompressionFit fit;
+    double best_error = error(0.0, 2.0);
+    const double u_max = 4.0 / largest;
+    const double golden = (std::sqrt(5.0) - 1) / 2;
+    for (double p = kKneeLow; p <= kKneeHigh + 1e-9; p += kKneeStep) {
+        int best = 0;
+        double scan_error = error(0.0, p);
+        for (int i = 1; i <= kScan; ++i) {
+            const double e = error(u_max * i / kScan, p);
+            if (e < scan_error) {
+                scan_error = e;
+                best = i;
+            }
+        }
+        double low = u_max * std::max(0, best - 1) / kScan, high = u_max * std::min(kScan, best + 1) / kScan;
+        for (int i = 0; i < kRefine; ++i) {
+            const double a = high - golden * (high - low), b = low + golden * (high - low);
+            if (error(a, p) < error(b, p)) high = b;
+            else low = a;
+        }
+        double u = 0.5 * (low + high);
+        if (error(u, p) > scan_error) u = u_max * best / kScan;
+        if (u > 0 && error(u, p) < best_error) {
+            best_error = error(u, p);
+            fit.law.saturation = 1.0 / u;
+            fit.law.knee = p;
+        }
+    }
+    fit.linear = linear;
+    fit.recorded = recorded;
+    fit.rms = std::sqrt(best_error / static_cast<double>(linear.size()));
+    return fit;
 }
 
 // ----------------------------------------------------------------------------
@@ -263,6 +355,45 @@ Characterisation read_characterisation(const std::string& folder) {
         for (int k = 0; k < kTaps; ++k) {
             const std::string path = folder + "/tap_s" + std::to_string(dly) + "_k" + std::to_string(k) + ".raw";
             set[k] = read_tap_record(path, t_pulse, kLead, kGrid);
+        }
+    }
+
+    // large-signal runs, absent from older folders, which stay linear
+    const auto& lines = c.params.lines;
+    const std::string params = folder + "/params.txt";
+    const int named = static_cast<int>(lines.count("large_spacing") + lines.count("large_tx_scales") + lines.count("large_run_bits"));
+    if (named != 0 && named != 3)
+        throw std::runtime_error(params + ": large_spacing, large_tx_scales and large_run_bits go together");
+    if (named == 3) {
+        LargeSignal& large = c.large;
+        large.spacing = parse_integer(lines.at("large_spacing"), params + ": large_spacing");
+        large.run_bits = parse_integer(lines.at("large_run_bits"), params + ": large_run_bits");
+        std::stringstream list(lines.at("large_tx_scales"));
+        for (std::string item; std::getline(list, item, ',');)
+            large.tx_scales.push_back(parse_number(trim(item), params + ": large_tx_scales"));
+        if (!c.taps.count(large.spacing))
+            throw std::runtime_error(params + ": large_spacing " + lines.at("large_spacing") + " is not a characterised spacing");
+        if (large.tx_scales.size() < 2)
+            throw std::runtime_error(params + ": large_tx_scales needs two or more amplitudes");
+        for (double scale : large.tx_scales)
+            if (!(scale > c.params.tx_scale && scale <= 1))
+                throw std::runtime_error(params + ": every large_tx_scales entry must lie above tx_scale and at most 1");
+        if (large.run_bits < 2 || large.run_bits > 16)
+            throw std::runtime_error(params + ": large_run_bits must lie in 2 to 16");
+        for (int k = 0; k < kTaps; ++k) {
+            const TapRecord& small = c.taps.at(large.spacing)[k];
+            std::vector<double> linear, recorded;
+            for (double scale : large.tx_scales) {
+                const std::string path = folder + "/large_a" + std::to_string(std::lround(100 * scale)) + "_k" +
+                                         std::to_string(k) + ".raw";
+                large.records[k].push_back(read_tap_record(path, t_pulse, kLead, kGrid, false));
+                const auto levels = settled_levels(run_prediction(small, scale / c.params.tx_scale, large.run_bits, c.ui()),
+                                                   large.records[k].back().sum);
+                linear.push_back(levels[0]);
+                recorded.push_back(levels[1]);
+            }
+            large.fits[k] = fit_compression(linear, recorded);
+            c.compression[k] = large.fits[k].law;
         }
     }
     return c;

@@ -46,7 +46,38 @@ struct TapRecord {
     double span() const { return start + dt * static_cast<double>(sum.size()); }
 };
 
-TapRecord read_tap_record(const std::string& raw_path, double t_pulse, double lead, double dt);
+// A run record may end soon after its run, so its span and tail are not checked.
+TapRecord read_tap_record(const std::string& raw_path, double t_pulse, double lead, double dt,
+                          bool whole_response = true);
+
+// ----------------------------------------------------------------------------
+// Large-signal runs
+// ----------------------------------------------------------------------------
+// Tap k alone at +15 driven by a run of run_bits ones at several fractions of
+// the line amplitude (large_a<percent>_k<k>.raw, at dly large_spacing). The
+// linear prediction of a run is the small-signal record at the same spacing,
+// shifted by whole UIs, summed and scaled. Where the prediction lies within
+// 10 % of its peak the run has settled, and the mean prediction and the mean
+// recorded level there give one point of the static transfer per amplitude.
+struct CompressionFit {
+    Compression law;
+    std::vector<double> linear;     // V, settled level of the prediction at each amplitude
+    std::vector<double> recorded;   // V, settled level of the run
+    double rms = 0;                 // V, law against the recorded levels
+};
+
+std::vector<double> run_prediction(const TapRecord& small, double ratio, int run_bits, double ui);
+// mean prediction and mean record where the prediction is within 10 % of its peak
+std::array<double, 2> settled_levels(const std::vector<double>& prediction, const std::vector<double>& recorded);
+CompressionFit fit_compression(const std::vector<double>& linear, const std::vector<double>& recorded);
+
+struct LargeSignal {
+    int spacing = -1;                               // -1 when the folder has no large-signal runs
+    std::vector<double> tx_scales;
+    int run_bits = 0;
+    std::array<std::vector<TapRecord>, kTaps> records;   // by amplitude
+    std::array<CompressionFit, kTaps> fits;
+};
 
 // ----------------------------------------------------------------------------
 // monitor.txt
@@ -70,6 +101,8 @@ struct Characterisation {
     MonitorTable monitor;
     std::map<std::string, double> monitor_params;       // optional monitor_params.txt
     std::map<int, std::array<TapRecord, kTaps>> taps;   // by dly code
+    LargeSignal large;
+    std::array<Compression, kTaps> compression{};
 
     double ui() const { return params.ui_ps * 1e-12; }
     const std::array<TapRecord, kTaps>& records(int dly) const;

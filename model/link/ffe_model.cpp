@@ -38,11 +38,19 @@ int WeightTable::nearest_code(int tap, double relative_weight) const {
     return best;
 }
 
-TapResponse FfeModel::pulse(const Codes& codes) const {
+bool FfeModel::linear() const {
+    for (const Compression& c : compression)
+        if (!c.linear()) return false;
+    return true;
+}
+
+// sum of a_k q_k over the linear taps, or over every tap
+TapResponse FfeModel::weighted_sum(const Codes& codes, bool compressed_taps) const {
     TapResponse sum;
     sum.dt = taps[0].dt;
     sum.volts.assign(taps[0].volts.size(), 0.0);
     for (int k = 0; k < kTaps; ++k) {
+        if (!compressed_taps && !compression[k].linear()) continue;
         const double a = weights.relative(k, codes[k]);
         if (taps[k].volts.size() != sum.volts.size() || taps[k].dt != sum.dt)
             throw std::runtime_error("tap responses differ in grid");
@@ -51,21 +59,42 @@ TapResponse FfeModel::pulse(const Codes& codes) const {
     return sum;
 }
 
-std::vector<double> FfeModel::waveform(const Codes& codes, const std::vector<int>& bits,
-                                       double t_start, double dt, double t_end) const {
-    const TapResponse p = pulse(codes);
-    const double span = p.dt * static_cast<double>(p.volts.size());
-    const auto points = static_cast<std::size_t>(std::floor(t_end / dt)) + 1;
-    std::vector<double> y(points, 0.0);
+TapResponse FfeModel::pulse(const Codes& codes) const { return weighted_sum(codes, true); }
+
+namespace {
+
+// y += scale * sum_n b_n r(t - t_n) on the output grid
+void superpose(const TapResponse& r, double scale, const std::vector<int>& bits, double t_start, double ui,
+               double dt, std::vector<double>& y) {
+    const double span = r.dt * static_cast<double>(r.volts.size());
     for (std::size_t n = 0; n < bits.size(); ++n) {
-        const double symbol = bits[n] ? 1.0 : -1.0;
+        const double symbol = bits[n] ? scale : -scale;
         const double t_bit = t_start + static_cast<double>(n) * ui;
         const auto first = static_cast<std::size_t>(std::max(0.0, std::ceil(t_bit / dt)));
-        for (std::size_t i = first; i < points; ++i) {
+        for (std::size_t i = first; i < y.size(); ++i) {
             const double tau = static_cast<double>(i) * dt - t_bit;
             if (tau >= span) break;
-            y[i] += symbol * p.at(tau);
+            y[i] += symbol * r.at(tau);
         }
+    }
+}
+
+}  // namespace
+
+std::vector<double> FfeModel::waveform(const Codes& codes, const std::vector<int>& bits,
+                                       double t_start, double dt, double t_end) const {
+    const auto points = static_cast<std::size_t>(std::floor(t_end / dt)) + 1;
+    std::vector<double> y(points, 0.0);
+    superpose(weighted_sum(codes, linear()), 1.0, bits, t_start, ui, dt, y);
+    if (linear()) return y;
+
+    std::vector<double> s(points);
+    for (int k = 0; k < kTaps; ++k) {
+        if (compression[k].linear()) continue;
+        std::fill(s.begin(), s.end(), 0.0);
+        superpose(taps[k], 1.0, bits, t_start, ui, dt, s);
+        const double a = weights.relative(k, codes[k]);
+        for (std::size_t i = 0; i < points; ++i) y[i] += a * compression[k](s[i]);
     }
     return y;
 }

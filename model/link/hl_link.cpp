@@ -40,7 +40,7 @@ struct Arguments {
 };
 
 Arguments parse(int argc, char** argv) {
-    if (argc < 2) throw std::runtime_error("usage: hl_link fit|wave|fold ...");
+    if (argc < 2) throw std::runtime_error("usage: hl_link fit|wave|fold|compression ...");
     Arguments arguments;
     arguments.command = argv[1];
     for (int i = 2; i < argc; ++i) {
@@ -160,6 +160,7 @@ FfeModel model_from_characterisation(const Arguments& arguments, int spacing, do
     FfeModel model;
     model.ui = characterisation.ui();
     model.weights = characterisation.weights;
+    model.compression = characterisation.compression;
     for (int k = 0; k < kTaps; ++k) {
         const TapResponse& full = found->second[k];
         const auto skip = static_cast<std::size_t>(std::lround(advance / full.dt));
@@ -187,6 +188,24 @@ int wave(const Arguments& arguments) {
     const std::vector<int> bits = read_bits(arguments.get("bits"));
     const double t_end = t_pulse + static_cast<double>(bits.size()) * ui + kResponseSpan;
     write_ascii_raw(arguments.get("out"), model.waveform(codes, bits, t_pulse, kGrid, t_end), kGrid);
+    return 0;
+}
+
+// Fitted compression of each tap path, from the folder's large-signal runs
+int compression(const Arguments& arguments) {
+    const Characterisation characterisation = read_characterisation(arguments.get("char"));
+    const LargeSignal& large = characterisation.large;
+    if (large.spacing < 0) throw std::runtime_error(arguments.get("char") + " holds no large-signal runs");
+    std::printf("large_spacing = %d\n", large.spacing);
+    for (int k = 0; k < kTaps; ++k) {
+        const CompressionFit& fit = large.fits[k];
+        std::printf("saturation_mv_k%d = %.2f\n", k, fit.law.linear() ? 1e9 : 1e3 * fit.law.saturation);
+        std::printf("knee_k%d = %.2f\n", k, fit.law.knee);
+        std::printf("fit_rms_mv_k%d = %.3f\n", k, 1e3 * fit.rms);
+        for (std::size_t j = 0; j < fit.linear.size(); ++j)
+            std::printf("settled_mv_k%d_a%ld = %.2f %.2f\n", k, std::lround(100 * large.tx_scales[j]),
+                        1e3 * fit.linear[j], 1e3 * fit.recorded[j]);
+    }
     return 0;
 }
 
@@ -222,6 +241,7 @@ int main(int argc, char** argv) {
         if (arguments.command == "fit") return fit(arguments);
         if (arguments.command == "wave") return wave(arguments);
         if (arguments.command == "fold") return fold(arguments);
+        if (arguments.command == "compression") return compression(arguments);
         throw std::runtime_error("unknown command " + arguments.command);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "hl_link: %s\n", error.what());

@@ -66,6 +66,34 @@ double pattern_eye(const TapResponse& pulse, double ui, double phase, const std:
     return eye_of(pattern_levels(pulse, ui, phase, pattern), pattern);
 }
 
+std::vector<double> pattern_levels(const FfeModel& model, const Codes& codes, double phase,
+                                   const std::vector<int>& pattern) {
+    if (model.linear()) return pattern_levels(model.pulse(codes), model.ui, phase, pattern);
+    std::vector<double> levels(pattern.size(), 0.0);
+    for (int k = 0; k < kTaps; ++k) {
+        const double a = model.weights.relative(k, codes[k]);
+        const auto tap = pattern_levels(model.taps[k], model.ui, phase, pattern);
+        for (std::size_t n = 0; n < levels.size(); ++n) levels[n] += a * model.compression[k](tap[n]);
+    }
+    return levels;
+}
+
+double pattern_eye(const FfeModel& model, const Codes& codes, double phase, const std::vector<int>& pattern) {
+    return eye_of(pattern_levels(model, codes, phase, pattern), pattern);
+}
+
+PhaseEye best_phase_eye(const FfeModel& model, const Codes& codes, double from, double to, double step,
+                        const std::vector<int>& pattern) {
+    if (model.linear()) return best_phase_eye(model.pulse(codes), model.ui, from, to, step, pattern);
+    if (!(step > 0) || to < from) throw std::runtime_error("best_phase_eye: bad phase range");
+    PhaseEye best;
+    for (double phase = from; phase <= to + 1e-15; phase += step) {
+        const double eye = pattern_eye(model, codes, phase, pattern);
+        if (eye > best.eye) best = {eye, phase};
+    }
+    return best;
+}
+
 PhaseEye best_phase_eye(const TapResponse& pulse, double ui, double from, double to, double step,
                         const std::vector<int>& pattern) {
     if (!(step > 0) || to < from) throw std::runtime_error("best_phase_eye: bad phase range");
@@ -90,6 +118,20 @@ PhaseEye best_phase_eye(const TapResponse& pulse, double ui, double from, double
 // is below the best eye so far is skipped.
 GridEye best_grid_eye(const std::array<TapResponse, kTaps>& taps, const WeightTable& weights, int used_taps,
                       double ui, double from, double to, double coarse_step, const std::vector<int>& pattern) {
+    FfeModel model;
+    model.taps = taps;
+    model.weights = weights;
+    model.ui = ui;
+    return best_grid_eye(model, used_taps, from, to, coarse_step, pattern);
+}
+
+// A compressing tap's levels pass its compression before its weight, so the
+// eye stays linear in the weights and the search is unchanged.
+GridEye best_grid_eye(const FfeModel& source, int used_taps, double from, double to, double coarse_step,
+                      const std::vector<int>& pattern) {
+    const auto& taps = source.taps;
+    const WeightTable& weights = source.weights;
+    const double ui = source.ui;
     if (used_taps < 1 || used_taps > kTaps) throw std::runtime_error("best_grid_eye: bad tap count");
     const std::size_t period = pattern.size();
     constexpr int kCodes = 2 * kMaxCode + 1;
@@ -113,7 +155,8 @@ GridEye best_grid_eye(const std::array<TapResponse, kTaps>& taps, const WeightTa
         for (int k = 0; k < kTaps; ++k) {
             z[k].assign(period, 0.0);
             if (k >= used_taps) continue;
-            const auto levels = pattern_levels(taps[k], ui, phase, pattern);
+            auto levels = pattern_levels(taps[k], ui, phase, pattern);
+            for (double& level : levels) level = source.compression[k](level);
             for (std::size_t i = 0; i < period; ++i) z[k][i] = pattern[order[i]] ? levels[order[i]] : -levels[order[i]];
         }
 
@@ -159,15 +202,12 @@ GridEye best_grid_eye(const std::array<TapResponse, kTaps>& taps, const WeightTa
     for (double phase = from; phase <= to + 1e-15; phase += coarse_step) search_phase(phase);
 
     // polish: phase on the fine grid, then single-code steps, until neither moves
-    FfeModel model;
-    model.weights = weights;
-    model.ui = ui;
-    model.taps = taps;
+    FfeModel model = source;
     for (int k = used_taps; k < kTaps; ++k) std::fill(model.taps[k].volts.begin(), model.taps[k].volts.end(), 0.0);
-    auto eye_at = [&](const Codes& codes, double phase) { return pattern_eye(model.pulse(codes), ui, phase, pattern); };
+    auto eye_at = [&](const Codes& codes, double phase) { return pattern_eye(model, codes, phase, pattern); };
     for (bool moved = true; moved;) {
         moved = false;
-        const PhaseEye phase = best_phase_eye(model.pulse(best.codes), ui, best.phase - coarse_step,
+        const PhaseEye phase = best_phase_eye(model, best.codes, best.phase - coarse_step,
                                               best.phase + coarse_step, kFineStep, pattern);
         if (phase.eye > best.eye + 1e-9) {
             best.eye = phase.eye;

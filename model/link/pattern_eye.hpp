@@ -26,6 +26,14 @@ struct PhaseEye {
 PhaseEye best_phase_eye(const TapResponse& pulse, double ui, double from, double to, double step,
                         const std::vector<int>& pattern);
 
+// The same for the whole FFE at the given codes, each tap compressed before
+// its weight. A linear model gives the levels of model.pulse(codes).
+std::vector<double> pattern_levels(const FfeModel& model, const Codes& codes, double phase,
+                                   const std::vector<int>& pattern);
+double pattern_eye(const FfeModel& model, const Codes& codes, double phase, const std::vector<int>& pattern);
+PhaseEye best_phase_eye(const FfeModel& model, const Codes& codes, double from, double to, double step,
+                        const std::vector<int>& pattern);
+
 // ----------------------------------------------------------------------------
 // Best codes on the grid
 // ----------------------------------------------------------------------------
@@ -39,6 +47,8 @@ struct GridEye {
 
 GridEye best_grid_eye(const std::array<TapResponse, kTaps>& taps, const WeightTable& weights, int used_taps,
                       double ui, double from, double to, double coarse_step, const std::vector<int>& pattern);
+GridEye best_grid_eye(const FfeModel& model, int used_taps, double from, double to, double coarse_step,
+                      const std::vector<int>& pattern);
 
 // ----------------------------------------------------------------------------
 // Statistical bathtub

@@ -196,6 +196,12 @@ int run(const Arguments& arguments) {
     const double pad_ratio = pad_peak_ratio(c.records(c.params.spacings.front())[0], channel, c.params.tx_scale, ui);
     std::printf("corner %s, channel %s, %d taps, seed %u\n", c.params.corner.c_str(), label.c_str(), used_taps, settings.seed);
     figure("pad_peak_ratio", pad_ratio);
+    if (c.large.spacing < 0) std::printf("tap paths linear, no large-signal runs in %s\n", c.folder.c_str());
+    for (int k = 0; k < kTaps; ++k)
+        if (!c.compression[k].linear()) {
+            figure("saturation_mv_k" + std::to_string(k), 1e3 * c.compression[k].saturation, "%.2f");
+            figure("knee_k" + std::to_string(k), c.compression[k].knee, "%.2f");
+        }
     if (pad_ratio < kPadRatioLow || pad_ratio > kPadRatioHigh)
         throw std::runtime_error("the recorded pad pulse is " + std::to_string(pad_ratio) +
                                  " times the direct path's, so tx_scale or the bench does not match the model");
@@ -319,6 +325,7 @@ int run(const Arguments& arguments) {
         FfeModel m;
         m.ui = ui;
         m.weights = c.weights;
+        m.compression = c.compression;
         for (int k = 0; k < kTaps; ++k) m.taps[k] = scaled(taps.at(dly)[k], k < used_taps ? settings.faults.amplitude : 0.0);
         return m;
     };
@@ -333,8 +340,8 @@ int run(const Arguments& arguments) {
     Codes trained_codes{};
     for (int k = 0; k < kTaps; ++k) trained_codes[k] = k < used_taps ? trained.w[k] : 0;
     const TapResponse trained_pulse = model.pulse(trained_codes);
-    const PhaseEye trained_eye = best_phase_eye(trained_pulse, ui, from, to, 0.5e-12, pattern);
-    const GridEye grid = best_grid_eye(model.taps, model.weights, used_taps, ui, from, to, 4e-12, pattern);
+    const PhaseEye trained_eye = best_phase_eye(model, trained_codes, from, to, 0.5e-12, pattern);
+    const GridEye grid = best_grid_eye(model, used_taps, from, to, 4e-12, pattern);
     for (int k = 0; k < kTaps; ++k) figure("best_grid_w" + std::to_string(k), grid.codes[k], "%.0f");
     figure("trained_eye_mv", 1e3 * trained_eye.eye, "%.2f");
     figure("best_grid_eye_mv", 1e3 * grid.eye, "%.2f");
@@ -347,7 +354,7 @@ int run(const Arguments& arguments) {
         for (const auto& entry : taps) {
             if (entry.first == trained.dly) continue;
             const FfeModel other = model_at(entry.first);
-            const GridEye at = best_grid_eye(other.taps, other.weights, used_taps, ui, from, to, 4e-12, pattern);
+            const GridEye at = best_grid_eye(other, used_taps, from, to, 4e-12, pattern);
             figure("grid_eye_mv_dly" + std::to_string(entry.first), 1e3 * at.eye, "%.2f");
             if (at.eye > best_eye) {
                 best_eye = at.eye;
@@ -362,7 +369,7 @@ int run(const Arguments& arguments) {
     double decision = lane.decision_instant(0) - c.params.tx_start_ps * 1e-12;
     decision -= ui * std::round((decision - trained_eye.phase) / ui);
     figure("data_instant_offset_ps", 1e12 * (decision - trained_eye.phase), "%.2f");
-    figure("data_instant_eye_mv", 1e3 * pattern_eye(trained_pulse, ui, decision, pattern), "%.2f");
+    figure("data_instant_eye_mv", 1e3 * pattern_eye(model, trained_codes, decision, pattern), "%.2f");
 
     // the logic's data instant and eye centre against the model's
     const unsigned positions = bench.read(reg::data_pos);

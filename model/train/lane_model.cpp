@@ -84,8 +84,10 @@ void LaneModel::apply(const LaneCodes& codes) {
     if (!pulse_changed) return;
     const auto found = taps_.find(codes.dly);
     const std::array<TapResponse, kTaps>& fallback = taps_.begin()->second;
+    const std::array<Compression, kTaps>& compression = characterisation_.compression;
     std::vector<double> sum;
     double dt = fallback[0].dt;
+    compressed_.clear();
     for (int k = 0; k < kTaps; ++k) {
         if (!(codes.tap_en >> k & 1)) continue;
         const TapResponse* response = nullptr;
@@ -93,53 +95,73 @@ void LaneModel::apply(const LaneCodes& codes) {
         else if (k == 0) response = &fallback[0];
         else if (codes.w[k] == 0) continue;
         else characterisation_.records(codes.dly);   // throws, naming the spacings held
-        const double g = table.relative(k, codes.w[k]) * settings_.faults.amplitude;
+        const double a = table.relative(k, codes.w[k]);
+        if (!compression[k].linear()) {
+            std::vector<double> line(response->volts.size());
+            for (std::size_t i = 0; i < line.size(); ++i) line[i] = settings_.faults.amplitude * response->volts[i];
+            Pulse part;
+            lay_out(part, line, response->dt);
+            part.weight = a;
+            part.compression = compression[k];
+            compressed_.push_back(std::move(part));
+            continue;
+        }
+        const double g = a * settings_.faults.amplitude;
         if (sum.size() < response->volts.size()) sum.resize(response->volts.size(), 0.0);
         for (std::size_t i = 0; i < response->volts.size(); ++i) sum[i] += g * response->volts[i];
     }
+    lay_out(pulse_, sum, dt);
+}
 
+void LaneModel::lay_out(Pulse& pulse, const std::vector<double>& sum, double dt) const {
     std::size_t first = 0, last = sum.size();
     while (first < last && std::abs(sum[first]) < kNegligible) ++first;
     while (last > first && std::abs(sum[last - 1]) < kNegligible) --last;
-    pulse_.dt = dt;
-    pulse_.start = static_cast<double>(first) * dt;
-    pulse_.volts.assign(sum.begin() + static_cast<long>(first), sum.begin() + static_cast<long>(last));
+    pulse.dt = dt;
+    pulse.start = static_cast<double>(first) * dt;
+    pulse.volts.assign(sum.begin() + static_cast<long>(first), sum.begin() + static_cast<long>(last));
 
     const double steps = ui_ / dt;
-    pulse_.steps_per_ui = std::lround(steps);
-    if (std::abs(steps - static_cast<double>(pulse_.steps_per_ui)) > 1e-6)
+    pulse.steps_per_ui = std::lround(steps);
+    if (std::abs(steps - static_cast<double>(pulse.steps_per_ui)) > 1e-6)
         throw std::runtime_error("lane model: the unit interval is not a whole number of response steps");
-    pulse_.lags = static_cast<long>(pulse_.volts.size()) / pulse_.steps_per_ui + 2;
-    if (pulse_.lags + static_cast<long>(pattern_.size()) > static_cast<long>(signs_.size()))
+    pulse.lags = static_cast<long>(pulse.volts.size()) / pulse.steps_per_ui + 2;
+    if (pulse.lags + static_cast<long>(pattern_.size()) > static_cast<long>(signs_.size()))
         throw std::runtime_error("lane model: pulse longer than the bit-sign table");
-    pulse_.by_phase.assign(static_cast<std::size_t>((pulse_.steps_per_ui + 1) * pulse_.lags), 0.0);
-    for (long i = 0; i <= pulse_.steps_per_ui; ++i)
-        for (long j = 0; j < pulse_.lags; ++j) {
-            const auto index = static_cast<std::size_t>(i + j * pulse_.steps_per_ui);
-            if (index < pulse_.volts.size())
-                pulse_.by_phase[static_cast<std::size_t>(i * pulse_.lags + j)] = pulse_.volts[index];
+    pulse.by_phase.assign(static_cast<std::size_t>((pulse.steps_per_ui + 1) * pulse.lags), 0.0);
+    for (long i = 0; i <= pulse.steps_per_ui; ++i)
+        for (long j = 0; j < pulse.lags; ++j) {
+            const auto index = static_cast<std::size_t>(i + j * pulse.steps_per_ui);
+            if (index < pulse.volts.size())
+                pulse.by_phase[static_cast<std::size_t>(i * pulse.lags + j)] = pulse.volts[index];
         }
 }
 
 // Bit n_last is the newest whose pulse has started at t. Its sample lies in
 // the first UI of the pulse, at grid step i plus a fraction.
-double LaneModel::level(double t) const {
-    const double u = t - t0_ - pulse_.start;
+double LaneModel::signal(const Pulse& pulse, double t) const {
+    const double u = t - t0_ - pulse.start;
     const long n_last = static_cast<long>(std::floor(u / ui_));
-    const double position = (u - static_cast<double>(n_last) * ui_) / pulse_.dt;
-    const long i = std::min(static_cast<long>(position), pulse_.steps_per_ui - 1);
+    const double position = (u - static_cast<double>(n_last) * ui_) / pulse.dt;
+    const long i = std::min(static_cast<long>(position), pulse.steps_per_ui - 1);
     const double fraction = position - static_cast<double>(i);
 
     const long period = static_cast<long>(pattern_.size());
     const double* signs = signs_.data() + (((-n_last) % period) + period) % period;
-    const double* low = pulse_.by_phase.data() + i * pulse_.lags;
-    const double* high = low + pulse_.lags;
+    const double* low = pulse.by_phase.data() + i * pulse.lags;
+    const double* high = low + pulse.lags;
     double y_low = 0, y_high = 0;
-    for (long j = 0; j < pulse_.lags; ++j) {
+    for (long j = 0; j < pulse.lags; ++j) {
         y_low += signs[j] * low[j];
         y_high += signs[j] * high[j];
     }
-    return y_low + fraction * (y_high - y_low) + static_v_;
+    return y_low + fraction * (y_high - y_low);
+}
+
+double LaneModel::level(double t) const {
+    double y = signal(pulse_, t) + static_v_;
+    for (const Pulse& part : compressed_) y += part.weight * part.compression(signal(part, t));
+    return y;
 }
 
 double LaneModel::static_level() const { return static_v_; }

@@ -108,8 +108,10 @@ public:
     const std::deque<MonitorFiring>& firings() const { return firings_; }
 
 private:
-    // Combined pulse on its grid, and the same samples laid out one UI apart
-    // for each grid phase, so a level is two dot products with the bit signs.
+    // Pulse on its grid, and the same samples laid out one UI apart for each
+    // grid phase, so a level is two dot products with the bit signs. The
+    // linear taps share one weighted pulse, and each compressing tap has its
+    // own, which passes its compression before its weight.
     struct Pulse {
         double start = 0;                 // s after the pulse start
         double dt = 1e-12;
@@ -117,9 +119,13 @@ private:
         long steps_per_ui = 0;
         long lags = 0;
         std::vector<double> by_phase;     // (steps_per_ui + 1) x lags
+        double weight = 1;
+        Compression compression;
     };
 
     void apply(const LaneCodes& codes);
+    void lay_out(Pulse& pulse, const std::vector<double>& sum, double dt) const;
+    double signal(const Pulse& pulse, double t) const;
     double edge_time(long lap, int phase) const;
     void switch_phase(int phase, double t);
     void fire_until(double t, bool by_instant);
@@ -138,6 +144,7 @@ private:
     LaneCodes codes_{};
     bool have_codes_ = false;
     Pulse pulse_;
+    std::vector<Pulse> compressed_;
     double static_v_ = 0;
     std::array<double, 3> offsets_mv_{};
     double ffe_offset_mv_ = 0;

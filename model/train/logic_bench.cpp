@@ -267,22 +267,22 @@ public:
         FfeModel model;
         model.ui = c.ui();
         model.weights = c.weights;
+        model.compression = c.compression;
         model.taps = taps_.at(trained.dly);
         Codes codes{};
         for (int k = 0; k < kTaps; ++k) codes[k] = trained.tap_en >> k & 1 ? trained.w[k] : 0;
-        const TapResponse pulse = model.pulse(codes);
         const std::vector<double>& cursor = model.taps[0].volts;
         const auto peak_index = std::max_element(cursor.begin(), cursor.end()) - cursor.begin();
         const double peak = model.taps[0].dt * static_cast<double>(peak_index);
         const std::vector<int> pattern = prbs7_bits(Prbs7::period);
         const PhaseEye best =
-            best_phase_eye(pulse, model.ui, peak - 0.5 * model.ui, peak + model.ui, 0.5e-12, pattern);
+            best_phase_eye(model, codes, peak - 0.5 * model.ui, peak + model.ui, 0.5e-12, pattern);
         double decision = lane_.decision_instant(0) - c.params.tx_start_ps * 1e-12;
         decision -= model.ui * std::round((decision - best.phase) / model.ui);
         const unsigned opening = bench_.read(kEyeOpen);
         return text("EYE_OPEN %u codes by %u positions, model eye %.1f mV at its centre and %.1f mV at the slicers "
                     "%+.1f ps away", opening & 0xffu, opening >> 8 & 0xffu, 1e3 * best.eye,
-                    1e3 * pattern_eye(pulse, model.ui, decision, pattern), 1e12 * (decision - best.phase));
+                    1e3 * pattern_eye(model, codes, decision, pattern), 1e12 * (decision - best.phase));
     }
 
     // Monitor instant of a scan position against the data slicers' instant,

@@ -81,6 +81,84 @@ BOOST_AUTO_TEST_CASE(waveform_of_one_then_zero) {
     BOOST_TEST(y[190] == 0.5 - 0.5, boost::test_tools::tolerance(1e-9));
 }
 
+// ----------------------------------------------------------------------------
+// Large-signal transfer
+// ----------------------------------------------------------------------------
+Compression law(double saturation, double knee) {
+    Compression c;
+    c.saturation = saturation;
+    c.knee = knee;
+    return c;
+}
+
+BOOST_AUTO_TEST_CASE(compression_is_odd_and_linear_when_small) {
+    BOOST_TEST(Compression{}(0.37) == 0.37);
+    BOOST_TEST(Compression{}.linear());
+    const Compression c = law(0.05, 4);
+    BOOST_TEST(!c.linear());
+    BOOST_TEST(c(-0.2) == -c(0.2), boost::test_tools::tolerance(1e-15));
+    BOOST_TEST(c(1e-4) == 1e-4, boost::test_tools::tolerance(1e-9));
+    BOOST_TEST(c(100.0) == 0.05, boost::test_tools::tolerance(1e-6));
+    // at s = S the output is S / 2^(1/p)
+    BOOST_TEST(c(0.05) == 0.05 / std::pow(2.0, 0.25), boost::test_tools::tolerance(1e-12));
+    // a sharper knee stays linear further up
+    BOOST_TEST(law(0.05, 8)(0.025) > law(0.05, 2)(0.025));
+}
+
+BOOST_AUTO_TEST_CASE(infinite_saturation_keeps_the_linear_waveform) {
+    FfeModel model;
+    model.weights = linear_table(0.9);
+    for (int k = 0; k < kTaps; ++k) model.taps[k] = triangle(150e-12 + 35e-12 * k, 0.08 - 0.01 * k, 600);
+    const Codes codes{15, 9, -4, -13};
+    const std::vector<int> bits{1, 1, 0, 1, 0, 0, 0, 1, 1, 1, 1, 1, 1, 1, 0, 1};
+    BOOST_TEST(model.linear());
+
+    // the superposition written out, bit by bit
+    const TapResponse p = model.pulse(codes);
+    const double t_start = 30e-12, t_end = 2e-9;
+    const auto y = model.waveform(codes, bits, t_start, kDt, t_end);
+    for (std::size_t i = 0; i < y.size(); i += 7) {
+        double expected = 0;
+        for (std::size_t n = 0; n < bits.size(); ++n)
+            expected += (bits[n] ? 1.0 : -1.0) * p.at(static_cast<double>(i) * kDt - t_start - static_cast<double>(n) * kUi);
+        BOOST_TEST(y[i] == expected, boost::test_tools::tolerance(1e-12));
+    }
+
+    // a saturation far above the signal changes nothing that matters
+    FfeModel wide = model;
+    for (Compression& c : wide.compression) c = law(1e6, 2);
+    BOOST_TEST(!wide.linear());
+    const auto y_wide = wide.waveform(codes, bits, t_start, kDt, t_end);
+    for (std::size_t i = 0; i < y.size(); ++i) BOOST_TEST(std::abs(y_wide[i] - y[i]) < 1e-12);
+}
+
+// One-UI boxes do not overlap, so over a run of ones each tap holds its box
+// height h and gives a C(h).
+BOOST_AUTO_TEST_CASE(compression_at_a_known_level) {
+    FfeModel model;
+    model.weights = linear_table(1.0);
+    const double heights[kTaps] = {0.10, 0.06, 0.04, 0.02};
+    for (int k = 0; k < kTaps; ++k) {
+        model.taps[k].dt = kDt;
+        model.taps[k].volts.assign(400, 0.0);
+        for (std::size_t i = 0; i < 80; ++i) model.taps[k].volts[i] = heights[k];
+    }
+    for (int k = 1; k < kTaps; ++k) model.compression[k] = law(0.05, 3);
+    const Codes codes{15, -15, 15, -6};
+    const auto y = model.waveform(codes, {0, 0, 1, 1, 1, 1, 1, 1, 1, 0}, 0.0, kDt, 1e-9);
+
+    double one = heights[0];
+    for (int k = 1; k < kTaps; ++k) one += codes[k] / 15.0 * heights[k] / std::cbrt(1 + std::pow(heights[k] / 0.05, 3));
+    for (int n = 2; n <= 8; ++n) BOOST_TEST(y[static_cast<std::size_t>(n * 80 + 40)] == one, boost::test_tools::tolerance(1e-12));
+    BOOST_TEST(y[40] == -one, boost::test_tools::tolerance(1e-12));
+    BOOST_TEST(y[9 * 80 + 40] == -one, boost::test_tools::tolerance(1e-12));
+
+    // the compressed sum rises above the linear one, since the negative tap loses more
+    FfeModel linear = model;
+    linear.compression = {};
+    BOOST_TEST(y[400] > linear.waveform(codes, {0, 0, 1, 1, 1, 1, 1, 1, 1, 0}, 0.0, kDt, 1e-9)[400]);
+}
+
 BOOST_AUTO_TEST_CASE(peak_distortion_in_both_orders) {
     TapResponse pre_large = triangle(200e-12, 1.0);
     TapResponse post = triangle(280e-12, 0.2);

@@ -131,6 +131,46 @@ BOOST_AUTO_TEST_CASE(grid_search_matches_brute_force) {
     if (best.phase == kCentre) BOOST_TEST(best.eye == brute, tt::tolerance(1e-9));
 }
 
+BOOST_AUTO_TEST_CASE(compressed_levels_and_grid_search) {
+    std::array<TapResponse, kTaps> taps;
+    for (int k = 0; k < kTaps; ++k)
+        taps[k] = add(triangle(kCentre + k * kUi, 0.1), triangle(kCentre + (k + 1) * kUi, 0.05));
+    FfeModel model;
+    model.taps = taps;
+    model.weights = linear_table();
+    model.ui = kUi;
+    const Codes codes{15, -7, 3, -1};
+
+    // linear: the levels of the summed pulse
+    const auto summed = pattern_levels(model.pulse(codes), kUi, kCentre, kPattern);
+    const auto linear = pattern_levels(model, codes, kCentre, kPattern);
+    for (std::size_t n = 0; n < kPattern.size(); ++n) BOOST_TEST(linear[n] == summed[n]);
+    const GridEye plain = best_grid_eye(taps, linear_table(), 4, kUi, kCentre - 8e-12, kCentre + 8e-12, 4e-12, kPattern);
+    const GridEye same = best_grid_eye(model, 4, kCentre - 8e-12, kCentre + 8e-12, 4e-12, kPattern);
+    BOOST_TEST(same.eye == plain.eye);
+    BOOST_TEST(same.codes == plain.codes);
+
+    // compressed: each tap's levels pass its compression before the weight
+    const double saturation[kTaps] = {kLinear, 0.08, 0.06, 0.04};
+    for (int k = 0; k < kTaps; ++k) {
+        model.compression[k].saturation = saturation[k];
+        model.compression[k].knee = 2 + k;
+    }
+    const auto levels = pattern_levels(model, codes, kCentre, kPattern);
+    std::vector<double> expected(kPattern.size(), 0.0);
+    for (int k = 0; k < kTaps; ++k) {
+        const auto tap = pattern_levels(taps[k], kUi, kCentre, kPattern);
+        for (std::size_t n = 0; n < expected.size(); ++n)
+            expected[n] += codes[k] / 15.0 * model.compression[k](tap[n]);
+    }
+    for (std::size_t n = 0; n < kPattern.size(); ++n) BOOST_TEST(levels[n] == expected[n], tt::tolerance(1e-12));
+
+    // the search reports the eye that its codes give on the compressed model
+    const GridEye best = best_grid_eye(model, 4, kCentre - 8e-12, kCentre + 8e-12, 4e-12, kPattern);
+    BOOST_TEST(best.eye == pattern_eye(model, best.codes, best.phase, kPattern), tt::tolerance(1e-9));
+    BOOST_TEST(best.eye >= pattern_eye(model, plain.codes, plain.phase, kPattern) - 1e-12);
+}
+
 BOOST_AUTO_TEST_CASE(bathtub_of_a_triangle_pulse) {
     // For a triangle the opposite neighbour gives A (1 - 2|x|/ui), and 64 of
     // the 127 bits of PRBS7 have one on each side, so the rate is about
