@@ -452,10 +452,10 @@ data-clock phase and the monitor position that the logic left.
      - ff_cold
      - Limit
    * - Trained codes (dly; w0, w1, w2, w3)
-     - 11; 15, 14, -1, -15
-     - 11; 15, 11, -5, -14
-     - 11; 15, 4, 0, -14
-     - 25; 15, 15, -9, -12
+     - 11; 15, 13, -4, -15
+     - 11; 15, 13, -7, -14
+     - 11; 15, 11, -8, -12
+     - 28; 13, 14, -6, -15
      -
    * - Bit errors / bits counted
      - 0 / 144
@@ -464,16 +464,16 @@ data-clock phase and the monitor position that the logic left.
      - 0 / 144
      - 0 / 127 or more
    * - Eye height at the slicer input (mV)
-     - 45.9
-     - 43.2
-     - 53.2
-     - 62.0
+     - 59.6
+     - 46.4
+     - 61.2
+     - 49.7
      - 40 at ss
    * - Eye width (UI)
-     - 0.74
+     - 0.89
      - 0.82
-     - 0.89
-     - 0.89
+     - 0.90
+     - 0.67
      - 0.30 at ss
    * - Energy (pJ/bit)
      - 0.43
@@ -482,36 +482,36 @@ data-clock phase and the monitor position that the logic left.
      - 0.47
      - 2.2 at tt
    * - Model error, height / width (%)
-     - 1.2 / 5.2
-     - 5.1 / 10.2
-     - 0.5 / 1.4
-     - 1.3 / 5.1
+     - 0.2 / 1.8
+     - 0.1 / 0.7
+     - 1.7 / 1.6
+     - 2.0 / 7.0
      - 20
    * - Eye centre to sampling instant (ps)
-     - -4.8
-     - -7.7
-     - 10.4
-     - 0.1
+     - 13.2
+     - 2.3
+     - 4.4
+     - -4.9
      -
    * - Longest run, first / last bit, transistors (mV)
-     - 45.7 / 70.4
-     - 34.8 / 43.4
-     - 37.5 / 41.4
-     - 44.8 / 48.0
+     - 42.2 / 52.9
+     - 36.3 / 44.5
+     - 43.4 / 48.3
+     - 45.6 / 27.5
      -
    * - Longest run, first / last bit, model (mV)
-     - 43.5 / 67.3
-     - 30.8 / 29.6
-     - 36.3 / 34.8
-     - 44.7 / 50.5
+     - 40.7 / 51.0
+     - 33.8 / 42.8
+     - 40.9 / 45.9
+     - 45.9 / 26.8
      -
 
 The energy counts the lane supply, the monitor clock path among it, and the
 bench bias current. The last two rows give the summing-node level at the first
 and last bit of the seven-bit run of ones, where the FFE's low-frequency
-response shows. The model ends the run within 3 mV of the transistors at tt and
-ff_cold, but 6.6 mV low at ss_cold and 13.7 mV low at ss_hot (design failures,
-section 7.2).
+response shows. With each tap path's compression in the model (section 6) the
+model ends the run 0.7 to 2.4 mV below the transistors at every corner
+(design failures, section 7.2).
 
 7.2 Training on the link model
 ------------------------------
@@ -530,47 +530,47 @@ The model bench trains the logic on the long channel with random offsets of
      - ff_cold
      - Limit
    * - Errors / bits (logic's checker)
-     - 0 / 1,000,128
+     - 0 / 1,000,096
      - 0 / 1,000,096
      - 0 / 1,000,096
      - 0 / 1,000,096
      - 0 / 10\ :sup:`6`
    * - Trained codes (dly; w0, w1, w2, w3)
-     - 11; 15, 8, 1, -15
-     - 11; 15, 12, -9, -11
-     - 11; 15, 15, -8, -14
-     - 11; 14, 13, -3, -14
+     - 11; 14, 15, -1, -15
+     - 11; 14, 14, -10, -14
+     - 11; 15, 9, -3, -15
+     - 11; 14, 13, -1, -15
      -
    * - Trained eye over the best grid eye
-     - 0.825
-     - 0.897
-     - 0.976
-     - 0.705
-     - 0.8 (not met at ff_cold)
+     - 0.693
+     - 0.868
+     - 0.886
+     - 0.671
+     - 0.8 (not met at tt and ff_cold)
    * - Best grid eye at the chosen spacing over the best at any spacing
      - 1.00
      - 1.00
      - 1.00
-     - 0.98
+     - 0.97
      - 0.9
    * - Horizontal margin at 1e-12 (UI, estimate)
-     - 0.591
-     - 0.530
-     - 0.677
-     - 0.475
+     - 0.455
+     - 0.346
+     - 0.625
+     - 0.433
      - 0.2 (stretch)
 
-The logic bench runs 14 cases at tt, and eleven pass. The long channel at the
+The logic bench runs 14 cases at tt, and twelve pass. The long channel at the
 shortest spacing code (dly 11, 16.7 ps) trained alone ends with SPACING_FAIL,
-the data-instant search follows moves of the data clock by -15, +10 and +20 ps
-with -3, 0 and 0 positions against -3, +2 and +4, and with 70 mV on the input
-pair of tap 0 the training ends without a flag but with the data instant
-28.8 ps from the eye centre and 8,297 errors in 100,448 bits. All three stand in
-``signoff/pending``. The case with an offset beyond the trim range raises
-CAL_FAIL, and the reset test in Icarus finds no unknown output. The figures of
-this section move from run to run of the characterisation by more than the
-code grid resolves: with 20 fF in place of 2 pF on the trim levels the same
-bench gave ratios of 0.965, 0.779, 0.890 and 0.848 and two failing cases.
+and the data-instant search follows moves of the data clock by -15, +10 and
++20 ps with -6, +1 and +3 positions against -3, +2 and +4. Both stand in
+``signoff/pending``. With 70 mV on the input pair of tap 0 the training now
+ends with 0 errors in 100,448 bits, because the re-centring walks sofs at the
+trained codes. The case with an offset beyond the trim range raises CAL_FAIL,
+and the reset test in Icarus finds no unknown output. The trained-eye ratio
+moves from seed to seed by more than the code grid resolves: with the lane
+bench's settings at tt, seeds 2 and 3 gave 0.982 and 0.945 and seed 4 ended
+with SPACING_FAIL (design failures, section 7.2).
 
 7.3 Blocks
 ----------
@@ -674,18 +674,19 @@ least-squares codes of the link model for each wire load.
      - +0.04
      - 0.30
    * - Worst slicer offset after trim (mV)
-     - 83.5
-     - 83.2
-     - -0.3
-     - 93.3
-     - 93.3
-     - 0.0
+     - 10.0
+     - 19.9
+     - +9.9
+     - 77.5
+     - 16.0
+     - -61.5
      - 8 (not met)
 
 The FFE eye with doubled wires is larger than with nominal wires because the
 least-squares fit picks other codes on the slower taps, not because the doubled
-loads help. The offset figures are set by the trained-code offset and by the
-search step (section 7.5), not by the wire loads.
+loads help. The worst offsets move with single seeds whose summing node is
+still settling when it is read (section 7.5), not with the wire loads: 62 and
+60 of the 64 residuals lie within 8 mV with either load.
 
 7.5 Slicer offsets with mismatch
 --------------------------------
@@ -727,61 +728,80 @@ run, at nominal wire loads.
      - ff_cold
      - Limit
    * - Worst residual offset of a data slicer (mV)
-     - 63.0 (seed 15)
-     - 83.5 (seed 12)
-     - 93.3 (seed 31)
-     - not measured
-     - 8 (not met)
+     - 7.0 (seed 7)
+     - 10.0 (seed 24)
+     - 77.5 (seed 4)
+     - not measured (20.0 on 12 seeds)
+     - 8 (met at tt)
+   * - Residuals within 8 mV, of 64
+     - 64
+     - 62
+     - 60
+     - 19 of 24
+     -
    * - Worst untrimmed offset, estimate (mV)
-     - 198.4
-     - 134.6
-     - 188.9
+     - 173.0
+     - 181.8
+     - 210.9
      - not measured
      - reported
+   * - Trained summing node, rms over the seeds, at sofs 0 and after the search (mV)
+     - 62.4, 9.1
+     - 53.6, 7.8
+     - 76.5, 24.2
+     - 88.4, 14.2 (12 seeds)
+     -
    * - Seeds with a search ending at ±31
-     - 6
-     - 9
-     - 11
+     - 0
+     - 1 (monitor threshold)
+     - 0
+     - not measured
+     -
+   * - Monitor zero within ±10 mV, of 32
+     - 22
+     - 27
+     - 22
      - not measured
      -
    * - Nominal trim step (mV)
      - 3.80
-     - 3.80
-     - 3.18
-     - not measured
+     - 3.55
+     - 3.06
+     - 3.93
      -
    * - Reduced deck against the whole FFE, worst (mV)
-     - 0.005
+     - 0.19
      - 0.003
-     - 0.003
-     - 0.5 mV check not reached
+     - 0.004
+     - not measured
      - 0.5 (bench check)
    * - CPU time of the bench (s)
-     - 2096
-     - 1587
-     - 1986
-     - stopped
+     - 4846
+     - 4576
+     - 5240
+     - stopped at seed 12
      -
 
-The sequence cannot null the trained summing-node offset, because sofs is
-searched with every weight at 0, and the trims reach only about ±100 to ±120 mV
-(design failures, section 10.10). A trim-leg gate also needs 2 to 4 ns to
-settle after a code change, while the bench decides two clock cycles after it
-(section 5.10), so most search decisions see a fraction of the trim, and the
-codes found do not null the offset. The figures are therefore pessimistic for
-the logic, which holds a code for tens of nanoseconds, and they do not yet show
-what the logic's own searches would leave. The monitor zero is found within
-±10 mV in only some seeds, for the same reasons. At ff_cold the bench stopped
-before its first seed, because the transient of its deck without mismatch
-that measures the nominal trim step ended with a time step too small at a node
-of the bias block, so the rows are not measured there.
+At tt every residual lies within 8 mV. At ss_hot two residuals are 8.6 and
+10.0 mV. At ss_cold one seed (seed 4) ends 77.5 and 61.0 mV off: its trained
+summing node at sofs 0 is 127.5 mV, the search of sofs at the trained codes
+moves sofs by 24 codes, and the summing node does not settle within the step
+(it moved from +4 to -120 mV over 2 ns), so slicer 0 is read on a moving node
+and the trims that follow are searched before the node and the levels have
+settled. With doubled wires the same seed ends at 16.0 mV. At ff_cold the whole
+FFE's operating point of seed 12 did not converge, so the bench stopped there
+and the rows are not measured (design failures, section 8.5). The monitor zero
+lies beyond ±10 mV in 5 to 10 seeds a corner. Its threshold is found at weight
+0 and checked about 0.5 ns after the summing node returns from the trained
+codes, and the cause is not yet analysed.
 
 7.6 Not yet measured
 --------------------
 
 The two-tap run on the short channel and the flow of the logic are not built,
-so the two-tap rows and the flow rows are not measured. Each stands in
-``signoff/pending``.
+so the two-tap rows and the flow rows are not measured. The slicer offset rows
+are not measured at ff_cold, where the offset bench stops at the operating
+point of one seed (section 7.5). Each stands in ``signoff/pending``.
 
 8. Corners and crossings
 ========================

@@ -40,25 +40,25 @@ of the specification's ranges (section 8).
 | row | limit | corners | span | worst | source | status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, whole lane on trained codes, long channel | 0, 127 bits or more | all four | 0 of 144 at each | | schematic, lane bench | met |
-| eye height at the data-slicer input | 40 mV | ss_hot, ss_cold | 43.2 to 53.2 mV | ss_hot | schematic, lane bench | met |
-| eye width at the data-slicer input | 0.30 UI | ss_hot, ss_cold | 0.82 to 0.89 UI | ss_hot | schematic, lane bench | met |
+| eye height at the data-slicer input | 40 mV | ss_hot, ss_cold | 46.4 to 61.2 mV | ss_hot | schematic, lane bench | met |
+| eye width at the data-slicer input | 0.30 UI | ss_hot, ss_cold | 0.82 to 0.90 UI | ss_hot | schematic, lane bench | met |
 | energy per bit, four taps, clock buffers and monitor path included | 2.2 pJ/bit (1.5 stretch) | tt | 0.43 pJ/bit | | schematic, lane bench | met |
-| model against transistors, eye height / width | 20 % | all four | 0.5 to 5.1 % / 1.4 to 10.2 % | ss_hot | model and schematic, lane bench | met |
+| model against transistors, eye height / width | 20 % | all four | 0.1 to 2.0 % / 0.7 to 7.0 % | ff_cold | model and schematic, lane bench | met |
 | tap delay, shortest / longest | 20 ps / 40 ps | all four | 7.1 to 10.1 ps / 43.4 to 68.4 ps | ss_hot / ff_cold | schematic, delay bench | met |
 | tap weight, positive / negative | ±0.75 | all four | +0.95 to +0.99 / -0.95 to -0.99 | ss_cold | schematic, vtga bench | met |
 | weight steps against code, largest step error | 0 steps, 0.5 LSB (project row) | all four | 0, 0.03 to 0.10 LSB | ss_hot | schematic, vtga bench | met |
 | compression at ±300 mV | 1 dB | all four | 1.57 to 3.13 dB | ss_hot | schematic, vtga bench | not met, pending |
-| slicer offset after the trim sequence, 32 seeds of 15 mV threshold mismatch | 8 mV | all four | 63.0 to 93.3 mV (ff_cold not measured) | ss_cold | schematic, offset bench | not met, pending |
-| slicer offset after trim, wires doubled | 8 mV | ss_hot, ss_cold | 83.2 to 93.3 mV | ss_cold | schematic, offset bench | not met, pending |
-| slicer offset before trim (estimate) | reported | all four | 134.6 to 198.4 mV (ff_cold not measured) | | schematic, offset bench | reported |
+| slicer offset after the trim sequence, 32 seeds of 15 mV threshold mismatch | 8 mV | all four | 7.0 to 77.5 mV (ff_cold not measured) | ss_cold | schematic, offset bench | met at tt, not met, pending |
+| slicer offset after trim, wires doubled | 8 mV | ss_hot, ss_cold | 16.0 to 19.9 mV | ss_hot | schematic, offset bench | not met, pending |
+| slicer offset before trim (estimate) | reported | all four | 173.0 to 210.9 mV (ff_cold not measured) | | schematic, offset bench | reported |
 | monitor fine delay range / largest step / slips | 20 ps / 5 ps / 0 | all four | 25.4 to 51.8 ps / 2.0 to 4.4 ps / 0 | ff_cold / ss_hot | schematic, monitor bench | met |
 | two-tap FFE current over four-tap | 0.55 | tt | 0.47 | | schematic, ffe bench | met |
 | FFE eye with wires doubled, height / width | 40 mV / 0.30 UI | ss_hot, ss_cold | 45.2 to 65.8 mV / 0.85 to 0.86 UI | ss_hot | schematic, ffe bench | met |
 | PRBS7 errors after training, long channel | 0, 10^6 bits or more | all four | 0 of 1,000,096 or more at each | | logic on the model, model bench | met |
-| horizontal margin at 1e-12, 2 mV rms noise, 0.01 UI rms jitter (estimate) | 0.2 UI (stretch) | all four | 0.48 to 0.68 UI | ff_cold | model, model bench | met |
-| trained eye over the best eye on the code grid | 0.8 (project row) | all four | 0.705 to 0.976 | ff_cold | model, model bench | not met, pending |
-| best grid eye at the chosen spacing over the best at any spacing | 0.9 (project row) | all four | 0.979 to 1.000 | ff_cold | model, model bench | met |
-| logic bench failures | 0 | tt | 3 of 14 cases | | logic on the model, logic bench | not met, pending |
+| horizontal margin at 1e-12, 2 mV rms noise, 0.01 UI rms jitter (estimate) | 0.2 UI (stretch) | all four | 0.35 to 0.63 UI | ss_hot | model, model bench | met |
+| trained eye over the best eye on the code grid | 0.8 (project row) | all four | 0.671 to 0.886 | ff_cold | model, model bench | not met, pending |
+| best grid eye at the chosen spacing over the best at any spacing | 0.9 (project row) | all four | 0.969 to 1.000 | ff_cold | model, model bench | met |
+| logic bench failures | 0 | tt | 2 of 14 cases | | logic on the model, logic bench | not met, pending |
 | calibration failure flagged, reset unknowns | 1, 0 | tt | 1, 0 | | logic bench, Icarus | met |
 | two-tap run on the short channel, flow of the logic | | | not built | | | pending |
 
