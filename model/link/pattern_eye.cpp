@@ -82,27 +82,30 @@ double pattern_eye(const FfeModel& model, const Codes& codes, double phase, cons
     return eye_of(pattern_levels(model, codes, phase, pattern), pattern);
 }
 
-PhaseEye best_phase_eye(const FfeModel& model, const Codes& codes, double from, double to, double step,
-                        const std::vector<int>& pattern) {
-    if (model.linear()) return best_phase_eye(model.pulse(codes), model.ui, from, to, step, pattern);
+namespace {
+
+template <class EyeAt>
+PhaseEye scan_phases(double from, double to, double step, const EyeAt& eye_at) {
     if (!(step > 0) || to < from) throw std::runtime_error("best_phase_eye: bad phase range");
     PhaseEye best;
     for (double phase = from; phase <= to + 1e-15; phase += step) {
-        const double eye = pattern_eye(model, codes, phase, pattern);
+        const double eye = eye_at(phase);
         if (eye > best.eye) best = {eye, phase};
     }
     return best;
 }
 
+}  // namespace
+
+PhaseEye best_phase_eye(const FfeModel& model, const Codes& codes, double from, double to, double step,
+                        const std::vector<int>& pattern) {
+    if (model.linear()) return best_phase_eye(model.pulse(codes), model.ui, from, to, step, pattern);
+    return scan_phases(from, to, step, [&](double phase) { return pattern_eye(model, codes, phase, pattern); });
+}
+
 PhaseEye best_phase_eye(const TapResponse& pulse, double ui, double from, double to, double step,
                         const std::vector<int>& pattern) {
-    if (!(step > 0) || to < from) throw std::runtime_error("best_phase_eye: bad phase range");
-    PhaseEye best;
-    for (double phase = from; phase <= to + 1e-15; phase += step) {
-        const double eye = pattern_eye(pulse, ui, phase, pattern);
-        if (eye > best.eye) best = {eye, phase};
-    }
-    return best;
+    return scan_phases(from, to, step, [&](double phase) { return pattern_eye(pulse, ui, phase, pattern); });
 }
 
 // ----------------------------------------------------------------------------

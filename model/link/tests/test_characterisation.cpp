@@ -32,12 +32,12 @@ std::string read_text(const std::string& path) {
     return text.str();
 }
 
-// Copy of the case with one file edited, read back; it must throw naming `expected`
-void expect_damage(const std::string& name, const std::string& file,
-                   const std::function<std::string(const std::string&)>& edit, const std::string& expected) {
+// Copy of a folder with one file edited, read back; it must throw naming `expected`
+void expect_damage_in(const fs::path& source, const std::string& name, const std::string& file,
+                      const std::function<std::string(const std::string&)>& edit, const std::string& expected) {
     const fs::path copy = fs::temp_directory_path() / ("hl_char_" + name);
     fs::remove_all(copy);
-    fs::copy(kCase, copy);
+    fs::copy(source, copy);
     const std::string path = (copy / file).string();
     const std::string edited = edit(read_text(path));
     if (edited.empty()) fs::remove(path);
@@ -50,6 +50,11 @@ void expect_damage(const std::string& name, const std::string& file,
         BOOST_TEST(std::string(error.what()).find(expected) != std::string::npos);
     }
     fs::remove_all(copy);
+}
+
+void expect_damage(const std::string& name, const std::string& file,
+                   const std::function<std::string(const std::string&)>& edit, const std::string& expected) {
+    expect_damage_in(kCase, name, file, edit, expected);
 }
 
 std::string replace(std::string text, const std::string& from, const std::string& to) {
@@ -267,21 +272,7 @@ BOOST_AUTO_TEST_CASE(damaged_large_signal_runs_fail) {
     const fs::path folder = large_case("large_source");
     auto damaged = [&](const std::string& name, const std::string& file,
                        const std::function<std::string(const std::string&)>& edit, const std::string& expected) {
-        const fs::path copy = fs::temp_directory_path() / ("hl_char_" + name);
-        fs::remove_all(copy);
-        fs::copy(folder, copy);
-        const std::string path = (copy / file).string();
-        const std::string edited = edit(read_text(path));
-        if (edited.empty()) fs::remove(path);
-        else std::ofstream(path, std::ios::trunc) << edited;
-        try {
-            read_characterisation(copy.string());
-            BOOST_ERROR(name + ": no error");
-        } catch (const std::runtime_error& error) {
-            BOOST_TEST_INFO(name + ": " + error.what());
-            BOOST_TEST(std::string(error.what()).find(expected) != std::string::npos);
-        }
-        fs::remove_all(copy);
+        expect_damage_in(folder, name, file, edit, expected);
     };
     damaged("large_line_missing", "params.txt",
             [](const std::string& t) { return replace(t, "large_run_bits = 7\n", ""); }, "go together");
