@@ -212,40 +212,40 @@ Nq_pr     q        reset    q_x      vdd      pmos_lvt  l=20n nfin=4          $ 
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
-Cw_gate_p gate_p   vss      {0.15f*cscale*wscale}
-Cw_gate_n gate_n   vss      {0.15f*cscale*wscale}
-Cw_tail   tail     vss      {0.15f*cscale*wscale}
-Cw_mid_p  mid_p    vss      {0.15f*cscale*wscale}
-Cw_mid_n  mid_n    vss      {0.15f*cscale*wscale}
-Cw_out_p  out_p    vss      {0.15f*cscale*wscale}
-Cw_out_n  out_n    vss      {0.15f*cscale*wscale}
-Cw_level_clevel_cm vss      {0.15f*cscale*wscale}
-Cw_level_alevel_a  vss      {0.15f*cscale*wscale}
-Cw_level_blevel_b  vss      {0.15f*cscale*wscale}
-Cw_sign_b sign_b   vss      {0.15f*cscale*wscale}
-Cw_step_pastep_pa  vss      {0.15f*cscale*wscale}
-Cw_step_nastep_na  vss      {0.15f*cscale*wscale}
-Cw_step_pbstep_pb  vss      {0.15f*cscale*wscale}
-Cw_step_nbstep_nb  vss      {0.15f*cscale*wscale}
-Cw_not4   not4     vss      {0.15f*cscale*wscale}
-Cw_gate_p4gate_p4  vss      {0.15f*cscale*wscale}
-Cw_gate_n4gate_n4  vss      {0.15f*cscale*wscale}
-Cw_not3   not3     vss      {0.15f*cscale*wscale}
-Cw_gate_p3gate_p3  vss      {0.15f*cscale*wscale}
-Cw_gate_n3gate_n3  vss      {0.15f*cscale*wscale}
-Cw_not2   not2     vss      {0.15f*cscale*wscale}
-Cw_gate_p2gate_p2  vss      {0.15f*cscale*wscale}
-Cw_gate_n2gate_n2  vss      {0.15f*cscale*wscale}
-Cw_not1   not1     vss      {0.15f*cscale*wscale}
-Cw_gate_p1gate_p1  vss      {0.15f*cscale*wscale}
-Cw_gate_n1gate_n1  vss      {0.15f*cscale*wscale}
-Cw_not0   not0     vss      {0.15f*cscale*wscale}
-Cw_gate_p0gate_p0  vss      {0.15f*cscale*wscale}
-Cw_gate_n0gate_n0  vss      {0.15f*cscale*wscale}
-Cw_set    set      vss      {0.15f*cscale*wscale}
-Cw_reset  reset    vss      {0.15f*cscale*wscale}
-Cw_qb_x   qb_x     vss      {0.15f*cscale*wscale}
-Cw_q_x    q_x      vss      {0.15f*cscale*wscale}
-Cw_q      q        vss      {0.15f*cscale*wscale}
-Cw_qb     qb       vss      {0.15f*cscale*wscale}
+Cw_gate_p   gate_p    vss      {0.15f*cscale*wscale}
+Cw_gate_n   gate_n    vss      {0.15f*cscale*wscale}
+Cw_tail     tail      vss      {0.15f*cscale*wscale}
+Cw_mid_p    mid_p     vss      {0.15f*cscale*wscale}
+Cw_mid_n    mid_n     vss      {0.15f*cscale*wscale}
+Cw_out_p    out_p     vss      {0.15f*cscale*wscale}
+Cw_out_n    out_n     vss      {0.15f*cscale*wscale}
+Cw_level_cm level_cm  vss      {0.15f*cscale*wscale}
+Cw_level_a  level_a   vss      {0.15f*cscale*wscale}
+Cw_level_b  level_b   vss      {0.15f*cscale*wscale}
+Cw_sign_b   sign_b    vss      {0.15f*cscale*wscale}
+Cw_step_pa  step_pa   vss      {0.15f*cscale*wscale}
+Cw_step_na  step_na   vss      {0.15f*cscale*wscale}
+Cw_step_pb  step_pb   vss      {0.15f*cscale*wscale}
+Cw_step_nb  step_nb   vss      {0.15f*cscale*wscale}
+Cw_not4     not4      vss      {0.15f*cscale*wscale}
+Cw_gate_p4  gate_p4   vss      {0.15f*cscale*wscale}
+Cw_gate_n4  gate_n4   vss      {0.15f*cscale*wscale}
+Cw_not3     not3      vss      {0.15f*cscale*wscale}
+Cw_gate_p3  gate_p3   vss      {0.15f*cscale*wscale}
+Cw_gate_n3  gate_n3   vss      {0.15f*cscale*wscale}
+Cw_not2     not2      vss      {0.15f*cscale*wscale}
+Cw_gate_p2  gate_p2   vss      {0.15f*cscale*wscale}
+Cw_gate_n2  gate_n2   vss      {0.15f*cscale*wscale}
+Cw_not1     not1      vss      {0.15f*cscale*wscale}
+Cw_gate_p1  gate_p1   vss      {0.15f*cscale*wscale}
+Cw_gate_n1  gate_n1   vss      {0.15f*cscale*wscale}
+Cw_not0     not0      vss      {0.15f*cscale*wscale}
+Cw_gate_p0  gate_p0   vss      {0.15f*cscale*wscale}
+Cw_gate_n0  gate_n0   vss      {0.15f*cscale*wscale}
+Cw_set      set       vss      {0.15f*cscale*wscale}
+Cw_reset    reset     vss      {0.15f*cscale*wscale}
+Cw_qb_x     qb_x      vss      {0.15f*cscale*wscale}
+Cw_q_x      q_x       vss      {0.15f*cscale*wscale}
+Cw_q        q         vss      {0.15f*cscale*wscale}
+Cw_qb       qb        vss      {0.15f*cscale*wscale}
 .ends monitor_slicer
