@@ -16,6 +16,8 @@
 #include <functional>
 #include <sstream>
 
+#include <unistd.h>
+
 using namespace hairline;
 namespace fs = std::filesystem;
 namespace tt = boost::test_tools;
@@ -24,6 +26,11 @@ namespace {
 
 const std::string kCase = HAIRLINE_CHAR_CASE;
 constexpr double kPi = 3.14159265358979323846;
+
+// The process id keeps parallel runs of the test out of each other's copies
+fs::path scratch_folder(const std::string& name) {
+    return fs::temp_directory_path() / ("hl_char_" + std::to_string(getpid()) + "_" + name);
+}
 
 std::string read_text(const std::string& path) {
     std::ifstream in(path);
@@ -35,7 +42,7 @@ std::string read_text(const std::string& path) {
 // Copy of a folder with one file edited, read back; it must throw naming `expected`
 void expect_damage_in(const fs::path& source, const std::string& name, const std::string& file,
                       const std::function<std::string(const std::string&)>& edit, const std::string& expected) {
-    const fs::path copy = fs::temp_directory_path() / ("hl_char_" + name);
+    const fs::path copy = scratch_folder(name);
     fs::remove_all(copy);
     fs::copy(source, copy);
     const std::string path = (copy / file).string();
@@ -169,7 +176,7 @@ void write_run(const std::string& path, double t_first, const std::vector<double
 // The case with runs at three amplitudes, each tap compressed by law(k) and
 // cut 250 ps after the run as the bench does
 fs::path large_case(const std::string& name) {
-    const fs::path copy = fs::temp_directory_path() / ("hl_char_" + name);
+    const fs::path copy = scratch_folder(name);
     fs::remove_all(copy);
     fs::copy(kCase, copy);
     const Characterisation c = read_characterisation(kCase);

@@ -9,8 +9,11 @@
 
 #include <cmath>
 #include <cstdio>
+#include <filesystem>
 #include <fstream>
 #include <string>
+
+#include <unistd.h>
 
 using namespace hairline;
 
@@ -46,8 +49,13 @@ TapResponse channel_pulse(double delay) {
     return a;
 }
 
+// The process id keeps parallel runs of the test out of each other's files
+std::string scratch_path(const std::string& name) {
+    return (std::filesystem::temp_directory_path() / ("hl_link_" + std::to_string(getpid()) + "_" + name)).string();
+}
+
 std::string write_file(const std::string& name, const std::string& text) {
-    std::string path = std::string("/tmp/") + name;
+    const std::string path = scratch_path(name);
     std::ofstream(path) << text;
     return path;
 }
@@ -212,4 +220,6 @@ BOOST_AUTO_TEST_CASE(weight_table_damage_throws) {
     BOOST_CHECK_THROW(read_weight_table(write_file("hl_weights_missing.txt", missing)), std::runtime_error);
     BOOST_CHECK_THROW(read_weight_table(write_file("hl_weights_garbled.txt", good + "2 x 0.1\n")), std::runtime_error);
     BOOST_CHECK_THROW(read_weight_table("/nonexistent/weights.txt"), std::runtime_error);
+    for (const char* name : {"hl_weights_good.txt", "hl_weights_missing.txt", "hl_weights_garbled.txt"})
+        std::filesystem::remove(scratch_path(name));
 }
