@@ -62,3 +62,7 @@ The committed files are listed below.
 | monitor.txt | 20 ph + 32 + 2.8 fine + 0.04 fine² ps, plus a fixed error of -0.7 to 0.9 ps for each phase |
 
 Each tap response is the direct bench path of the channel code (50 Ω source, 200 fF pads, coupling capacitor, no line) driven by the 1-UI pulse, passed through two 15 GHz poles, delayed by 12 ps plus k times the spacing's delay and scaled by 0.36, 0.34, 0.33 and 0.32 for taps 0 to 3, which puts the cursor through the long channel near that of the schematic FFE at tt. The summing node carries a static 3 mV that the reader must take off. The raw files are ASCII on a 2 ps grid and end 1.5 ns after the pulse.
+
+## 5. Netlist check
+
+garbled_passives.sp holds four well-formed resistor and capacitor lines (one of them continued on a `+` line) and three malformed ones: a name run into its first node, a missing value and a value in place of a node. The test netlist.garbled requires hl_netlist_check (model/netlist) to reject exactly those three lines, and netlist.blocks runs the same check on every file in spice/.
