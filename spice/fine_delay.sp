@@ -46,26 +46,28 @@ c_clk_out        clk_out      vss          {0.15f*cscale*wscale}
 * Switched loads
 * ----------------------------------------------------------------------------
 * Every unit is the same transmission gate and capacitor, spread over the
-* 4 stages so that no node slows past the half period. The resistor gives
-* the floating plate of an open unit a DC path for the operating point.
+* 4 stages so that no node slows past the half period. Bit 3 carries 2.3
+* units of capacitance a stage, because with 2 units code 8 lands only
+* 0.04 ps after code 7 at tt. The resistor gives the floating plate of an
+* open unit a DC path for the operating point.
 Nsw3_1_n         stage1       fine3        load3_1      vss  nmos_lvt  l=20n nfin=4   asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07          $ 4 fins: 2 units, switch well below the driver
 Nsw3_1_p         stage1       fine3_b      load3_1      vdd  pmos_lvt  l=20n nfin=4   asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07          $ as Nsw3_1_n
-cload3_1         load3_1      vss          {0.82f*cscale}    $ 2 units of 0.41 fF
+cload3_1         load3_1      vss          {0.82f*cscale}    $ 2.3 units of 0.35 fF, see above
 rleak3_1         load3_1      vss          {1g*rscale}
 c_load3_1        load3_1      vss          {0.15f*cscale*wscale}
 Nsw3_2_n         stage2       fine3        load3_2      vss  nmos_lvt  l=20n nfin=4   asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07          $ 4 fins: 2 units, switch well below the driver
 Nsw3_2_p         stage2       fine3_b      load3_2      vdd  pmos_lvt  l=20n nfin=4   asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07          $ as Nsw3_2_n
-cload3_2         load3_2      vss          {0.82f*cscale}    $ 2 units of 0.41 fF
+cload3_2         load3_2      vss          {0.82f*cscale}    $ 2.3 units of 0.35 fF, see above
 rleak3_2         load3_2      vss          {1g*rscale}
 c_load3_2        load3_2      vss          {0.15f*cscale*wscale}
 Nsw3_3_n         stage3       fine3        load3_3      vss  nmos_lvt  l=20n nfin=4   asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07          $ 4 fins: 2 units, switch well below the driver
 Nsw3_3_p         stage3       fine3_b      load3_3      vdd  pmos_lvt  l=20n nfin=4   asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07          $ as Nsw3_3_n
-cload3_3         load3_3      vss          {0.82f*cscale}    $ 2 units of 0.41 fF
+cload3_3         load3_3      vss          {0.82f*cscale}    $ 2.3 units of 0.35 fF, see above
 rleak3_3         load3_3      vss          {1g*rscale}
 c_load3_3        load3_3      vss          {0.15f*cscale*wscale}
 Nsw3_4_n         stage4       fine3        load3_4      vss  nmos_lvt  l=20n nfin=4   asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07          $ 4 fins: 2 units, switch well below the driver
 Nsw3_4_p         stage4       fine3_b      load3_4      vdd  pmos_lvt  l=20n nfin=4   asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07          $ as Nsw3_4_n
-cload3_4         load3_4      vss          {0.82f*cscale}    $ 2 units of 0.41 fF
+cload3_4         load3_4      vss          {0.82f*cscale}    $ 2.3 units of 0.35 fF, see above
 rleak3_4         load3_4      vss          {1g*rscale}
 c_load3_4        load3_4      vss          {0.15f*cscale*wscale}
 Nsw2_1_n         stage1       fine2        load2_1      vss  nmos_lvt  l=20n nfin=2   asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07        $ 2 fins: 1 unit, switch well below the driver

@@ -183,7 +183,7 @@ Chold_n0  gate_n0  vss      {2f*cscale}                   $ 2 fF: 2 fF a fin hol
 * ----------------------------------------------------------------------------
 * Inverters isolate out_p and out_n from the latch, whose gate loads would
 * otherwise follow the stored bit and add hysteresis.
-Nset_n    set      out_p    vss      vss      nmos_lvt  l=20n nfin=2          $ 2 fins: low threshold ignores the common dip
+Nset_n    set      out_p    vss      vss      nmos_lvt  l=20n nfin=2          $ 2 fins as Nset_p: trips at 0.32 to 0.35 V, below the losing side's dip of 0.37 V or more
 + asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Nset_p    set      out_p    vdd      vdd      pmos_lvt  l=20n nfin=2          $ 2 fins: drives two latch gates
 + asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07

@@ -27,7 +27,7 @@ cvbp        vbp        vss        {0.15f*cscale*wscale}
 * ----------------------------------------------------------------------------
 Nlsw3_p     gleg3      tap_en3    vdd        vdd  pmos_lvt   l=20n nfin=2    asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07    $ parks the leg gate at vdd
 Nlsw3_n     gleg3      tap_en3    vbp        vss  nmos_slvt  l=20n nfin=2    asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07    $ passes the reference gate
-Nleg3_p     sum_p      gleg3      vdd        vdd  pmos_lvt   l=20n nfin=100  asej=7.29e-14 adej=7.29e-14 psej=5.454e-06 pdej=5.454e-06    $ 8 x Npref_p: 0.2 mA, half the tap current a side
+Nleg3_p     sum_p      gleg3      vdd        vdd  pmos_lvt   l=20n nfin=100  asej=7.29e-14 adej=7.29e-14 psej=5.454e-06 pdej=5.454e-06    $ 100 fins on Npref_p's 12: 0.19 mA at tt, half the tap current a side
 Nleg3_n     sum_n      gleg3      vdd        vdd  pmos_lvt   l=20n nfin=100  asej=7.29e-14 adej=7.29e-14 psej=5.454e-06 pdej=5.454e-06    $ matches Nleg3_p
 cgleg3      gleg3      vss        {0.15f*cscale*wscale}
 
@@ -36,7 +36,7 @@ cgleg3      gleg3      vss        {0.15f*cscale*wscale}
 * ----------------------------------------------------------------------------
 Nlsw2_p     gleg2      tap_en2    vdd        vdd  pmos_lvt   l=20n nfin=2    asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07    $ parks the leg gate at vdd
 Nlsw2_n     gleg2      tap_en2    vbp        vss  nmos_slvt  l=20n nfin=2    asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07    $ passes the reference gate
-Nleg2_p     sum_p      gleg2      vdd        vdd  pmos_lvt   l=20n nfin=100  asej=7.29e-14 adej=7.29e-14 psej=5.454e-06 pdej=5.454e-06    $ 8 x Npref_p: 0.2 mA, half the tap current a side
+Nleg2_p     sum_p      gleg2      vdd        vdd  pmos_lvt   l=20n nfin=100  asej=7.29e-14 adej=7.29e-14 psej=5.454e-06 pdej=5.454e-06    $ 100 fins on Npref_p's 12: 0.19 mA at tt, half the tap current a side
 Nleg2_n     sum_n      gleg2      vdd        vdd  pmos_lvt   l=20n nfin=100  asej=7.29e-14 adej=7.29e-14 psej=5.454e-06 pdej=5.454e-06    $ matches Nleg2_p
 cgleg2      gleg2      vss        {0.15f*cscale*wscale}
 
@@ -45,7 +45,7 @@ cgleg2      gleg2      vss        {0.15f*cscale*wscale}
 * ----------------------------------------------------------------------------
 Nlsw1_p     gleg1      tap_en1    vdd        vdd  pmos_lvt   l=20n nfin=2    asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07    $ parks the leg gate at vdd
 Nlsw1_n     gleg1      tap_en1    vbp        vss  nmos_slvt  l=20n nfin=2    asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07    $ passes the reference gate
-Nleg1_p     sum_p      gleg1      vdd        vdd  pmos_lvt   l=20n nfin=100  asej=7.29e-14 adej=7.29e-14 psej=5.454e-06 pdej=5.454e-06    $ 8 x Npref_p: 0.2 mA, half the tap current a side
+Nleg1_p     sum_p      gleg1      vdd        vdd  pmos_lvt   l=20n nfin=100  asej=7.29e-14 adej=7.29e-14 psej=5.454e-06 pdej=5.454e-06    $ 100 fins on Npref_p's 12: 0.19 mA at tt, half the tap current a side
 Nleg1_n     sum_n      gleg1      vdd        vdd  pmos_lvt   l=20n nfin=100  asej=7.29e-14 adej=7.29e-14 psej=5.454e-06 pdej=5.454e-06    $ matches Nleg1_p
 cgleg1      gleg1      vss        {0.15f*cscale*wscale}
 
@@ -54,7 +54,7 @@ cgleg1      gleg1      vss        {0.15f*cscale*wscale}
 * ----------------------------------------------------------------------------
 Nlsw0_p     gleg0      tap_en0    vdd        vdd  pmos_lvt   l=20n nfin=2    asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07    $ parks the leg gate at vdd
 Nlsw0_n     gleg0      tap_en0    vbp        vss  nmos_slvt  l=20n nfin=2    asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07    $ passes the reference gate
-Nleg0_p     sum_p      gleg0      vdd        vdd  pmos_lvt   l=20n nfin=100  asej=7.29e-14 adej=7.29e-14 psej=5.454e-06 pdej=5.454e-06    $ 8 x Npref_p: 0.2 mA, half the tap current a side
+Nleg0_p     sum_p      gleg0      vdd        vdd  pmos_lvt   l=20n nfin=100  asej=7.29e-14 adej=7.29e-14 psej=5.454e-06 pdej=5.454e-06    $ 100 fins on Npref_p's 12: 0.19 mA at tt, half the tap current a side
 Nleg0_n     sum_n      gleg0      vdd        vdd  pmos_lvt   l=20n nfin=100  asej=7.29e-14 adej=7.29e-14 psej=5.454e-06 pdej=5.454e-06    $ matches Nleg0_p
 cgleg0      gleg0      vss        {0.15f*cscale*wscale}
 
@@ -176,7 +176,7 @@ Ngp0_3      gofs0_p    sofs5_b    vss        vss  nmos_lvt   l=20n nfin=2    ase
 Ngn0_1      gofs0_n    sofs0      rail_n     vss  nmos_lvt   l=20n nfin=2    asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07    $ rail for a set bit
 Ngn0_2      gofs0_n    ob0_b      vss        vss  nmos_lvt   l=20n nfin=2    asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07    $ low for a clear bit
 Ngn0_3      gofs0_n    sofs5      vss        vss  nmos_lvt   l=20n nfin=2    asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07    $ low while sofs5 is high
-Nofs0_p     sum_p      gofs0_p    vss        vss  nmos_lvt   l=20n nfin=6    asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07    $ 1 unit of 37 uA: 11 mV at tt, 31 units give 200 mV
+Nofs0_p     sum_p      gofs0_p    vss        vss  nmos_lvt   l=20n nfin=6    asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07    $ 1 unit of 37 uA: 6.4 mV at tt, 31 units give 200 mV
 Nofs0_n     sum_n      gofs0_n    vss        vss  nmos_lvt   l=20n nfin=6    asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07    $ matches Nofs0_p
 cob0        ob0_b      vss        {0.15f*cscale*wscale}
 cgofs0_p    gofs0_p    vss        {0.15f*cscale*wscale}
