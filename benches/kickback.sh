@@ -1,0 +1,31 @@
+#!/usr/bin/env bash
+# ============================================================================
+# kickback.sh  monitor kickback on the data-slicer thresholds
+# ============================================================================
+# Usage: bash benches/kickback.sh   (from the project root, under signoff)
+set -euo pipefail
+
+root=$PWD
+dir=${SIGNOFF_DIR:?}
+header=${SIGNOFF_HEADER:?}
+netlist=${SIGNOFF_NETLIST:?}
+
+fail() { echo "error: $*" >&2; exit 1; }
+
+cd "$dir"
+iverilog -g2012 -o kickback_stepper.vvp "$root/tb/kickback_stepper.sv" || fail "stepper did not compile"
+sed -e "s|@HEADER@|$header|" -e "s|@NETLIST@|$netlist|" "$root/benches/decks/kickback.sp" >kickback.sp
+ngspice -b kickback.sp >kickback.log 2>&1 || fail "ngspice failed on kickback.sp (see $dir/kickback.log)"
+if grep -Eiq '^(error|fatal)|simulation\(s\) aborted|timestep too small' kickback.log; then
+  fail "ngspice reported an error on kickback.sp (see $dir/kickback.log)"
+fi
+grep -q '^kickback complete' kickback.log || fail "kickback.sp did not finish (see $dir/kickback.log)"
+grep -q '^worst shift ' kickback.log || fail "the stepper did not finish its searches (see $dir/kickback.log)"
+grep -E '^(threshold|worst shift) ' kickback.log >&2
+grep -E '^(summing_node_(r_ohm|cm_v)|code_mv|phase[0-7]_max_mv|kickback_(estimate|max)_mv|kickback_phase|kickback_slicer_odd|search_edges) = ' kickback.log
+
+# The times builtin runs in this shell, because a subshell starts from zero.
+times >cpu.end
+awk 'NR == 2 { total = 0
+               for (i = 1; i <= 2; i++) { split($i, part, /[ms]/); total += part[1] * 60 + part[2] }
+               printf "cpu_seconds = %.1f\n", total }' cpu.end
