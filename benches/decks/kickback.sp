@@ -25,9 +25,11 @@ Vedge      edge       0  0
 * ----------------------------------------------------------------------------
 * Summing node
 * ----------------------------------------------------------------------------
-* The VTGAs at rest are their tail currents, 0.39 mA a side each at tt; the
-* load's common-mode loop takes up their spread over the corners. Their drain
-* capacitance is left out, so the kick is if anything overstated.
+* The VTGAs at rest are their tail currents, 0.39 mA a side each at tt. The
+* whole FFE draws 1.44 to 1.62 mA a side over the corners, and the load's
+* common-mode loop takes up the difference: the node sits within 2 mV of the
+* whole FFE's common mode at every corner. The VTGAs' drain capacitance is
+* left out, so the kick is if anything overstated.
 xbias      ibias_in ib_dl2 ib_dl1 ib_dl0 ib_vtga3 ib_vtga2 ib_vtga1 ib_vtga0 ib_sum ib_misc vdd 0 bias
 xsum       sum_p sum_n tap_en tap_en tap_en tap_en zero zero zero zero zero zero ib_sum vdd 0 sum_load
 Itap_p     sum_p      0  1.57m
