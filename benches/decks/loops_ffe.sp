@@ -1,4 +1,4 @@
-* whole FFE at weights 0, summing common mode and VTGA ports
+* whole FFE at weights 0, summing common mode, line gains and VTGA ports
 * ============================================================================
 * loops_ffe.sp  summing common mode of one seed in one tap mode
 * ============================================================================
@@ -20,9 +20,13 @@ Rbias    vbsup    ibias_in  1Meg
 Cbias    vbsup    ibias_in  10f
 
 * ----------------------------------------------------------------------------
-* Pads
+* Generator
 * ----------------------------------------------------------------------------
-Rgen_p   pad_p    pad_n     100
+* One floating source between the two 50 ohm arms leaves the pads at the
+* common mode that rx_term sets.
+Vgen     gen_p    gen_n     dc 0 ac 1
+Rgen_p   gen_p    pad_p     50
+Rgen_n   gen_n    pad_n     50
 
 * ----------------------------------------------------------------------------
 * Codes
@@ -68,13 +72,28 @@ Vtap_en0 tap_en0  0         {vdd}
 * ----------------------------------------------------------------------------
 * Point
 * ----------------------------------------------------------------------------
-* The loop current is that of the four common-mode PMOS on sum_p.
+* The loop current is that of the four common-mode PMOS on sum_p. A line's
+* gain is its output over its input at 100 MHz, where the coupling and the
+* line poles leave the gain flat.
 .control
 op
 print all > @NAME@.txt
 let cm = (v(sum_p) + v(sum_n)) / 2
 let loop = abs(@n.xsum.nloop1_p[ids] + @n.xsum.nloop2_p[ids] + @n.xsum.nloop3_p[ids] + @n.xsum.nloop4_p[ids])
 echo summing $&cm $&loop
+let cm1 = (v(tap1_p) + v(tap1_n)) / 2
+let cm2 = (v(tap2_p) + v(tap2_n)) / 2
+let cm3 = (v(tap3_p) + v(tap3_n)) / 2
+let sh1 = v(xdl1.vsh)
+let sh2 = v(xdl2.vsh)
+let sh3 = v(xdl3.vsh)
+echo common 0 $&cm1 $&cm2 $&cm3
+echo shunt 0 $&sh1 $&sh2 $&sh3
+ac lin 1 100meg 100meg
+let g1 = real((v(tap1_p) - v(tap1_n)) / (v(tap0_p) - v(tap0_n)))
+let g2 = real((v(tap2_p) - v(tap2_n)) / (v(tap1_p) - v(tap1_n)))
+let g3 = real((v(tap3_p) - v(tap3_n)) / (v(tap2_p) - v(tap2_n)))
+echo gain 0 $&g1 $&g2 $&g3
 echo point complete
 .endc
 .end

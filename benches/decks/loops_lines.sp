@@ -1,10 +1,11 @@
-* bias, termination and delay lines, gains at dly 0 and 63
+* bias, termination and delay lines at dly 63
 * ============================================================================
-* loops_lines.sp  delay-line gain and output common mode of one seed
+* loops_lines.sp  delay-line gain and output common mode at dly 63
 * ============================================================================
 .include @HEADER@
 .include @CELLS@
 .include @INSTANCES@
+.include @START@
 .options num_threads=1 rshunt=1e10
 .param dvt_sigma=@SIGMA@
 
@@ -29,47 +30,36 @@ Rgen_n   gen_n    pad_n     50
 * ----------------------------------------------------------------------------
 * Codes
 * ----------------------------------------------------------------------------
-* every delay bit follows v(slow), 0 for dly 0 and 1 for dly 63
-Vslow    slow     0         0
-Edly5    dly5     0         slow 0 {vdd}
-Edly4    dly4     0         slow 0 {vdd}
-Edly3    dly3     0         slow 0 {vdd}
-Edly2    dly2     0         slow 0 {vdd}
-Edly1    dly1     0         slow 0 {vdd}
-Edly0    dly0     0         slow 0 {vdd}
+Vdly5    dly5     0         {vdd}
+Vdly4    dly4     0         {vdd}
+Vdly3    dly3     0         {vdd}
+Vdly2    dly2     0         {vdd}
+Vdly1    dly1     0         {vdd}
+Vdly0    dly0     0         {vdd}
 Vtap_en3 tap_en3  0         {vdd}
 Vtap_en2 tap_en2  0         {vdd}
 Vtap_en1 tap_en1  0         {vdd}
 
 * ----------------------------------------------------------------------------
-* Points
+* Point
 * ----------------------------------------------------------------------------
 * The VTGA inputs draw no DC current and their gates load a line output
-* far above 100 MHz, so the lines are solved without them. A line's gain is
-* its output over its input at 100 MHz, where the coupling and the line
-* poles leave the gain flat. Newton from a start never converges on a seeded
-* line, whose replica loops sit away from the nominal point, so each point
-* goes straight to gmin stepping.
-.options noopiter
+* far above 100 MHz, so the lines are solved without them.
 .control
-foreach code 0 1
-  alter vslow dc = $code
-  op
-  let cm1 = (v(tap1_p) + v(tap1_n)) / 2
-  let cm2 = (v(tap2_p) + v(tap2_n)) / 2
-  let cm3 = (v(tap3_p) + v(tap3_n)) / 2
-  let sh1 = v(xdl1.vsh)
-  let sh2 = v(xdl2.vsh)
-  let sh3 = v(xdl3.vsh)
-  echo common $code $&cm1 $&cm2 $&cm3
-  echo shunt $code $&sh1 $&sh2 $&sh3
-  ac lin 1 100meg 100meg
-  let g1 = real((v(tap1_p) - v(tap1_n)) / (v(tap0_p) - v(tap0_n)))
-  let g2 = real((v(tap2_p) - v(tap2_n)) / (v(tap1_p) - v(tap1_n)))
-  let g3 = real((v(tap3_p) - v(tap3_n)) / (v(tap2_p) - v(tap2_n)))
-  echo gain $code $&g1 $&g2 $&g3
-  destroy all
-end
+op
+let cm1 = (v(tap1_p) + v(tap1_n)) / 2
+let cm2 = (v(tap2_p) + v(tap2_n)) / 2
+let cm3 = (v(tap3_p) + v(tap3_n)) / 2
+let sh1 = v(xdl1.vsh)
+let sh2 = v(xdl2.vsh)
+let sh3 = v(xdl3.vsh)
+echo common 63 $&cm1 $&cm2 $&cm3
+echo shunt 63 $&sh1 $&sh2 $&sh3
+ac lin 1 100meg 100meg
+let g1 = real((v(tap1_p) - v(tap1_n)) / (v(tap0_p) - v(tap0_n)))
+let g2 = real((v(tap2_p) - v(tap2_n)) / (v(tap1_p) - v(tap1_n)))
+let g3 = real((v(tap3_p) - v(tap3_n)) / (v(tap2_p) - v(tap2_n)))
+echo gain 63 $&g1 $&g2 $&g3
 echo lines complete
 .endc
 .end
