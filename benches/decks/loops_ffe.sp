@@ -6,7 +6,9 @@
 .include @CELLS@
 .include @INSTANCES@
 .include @START@
-.options num_threads=1 rshunt=1e10
+* KLU takes gmin stepping through the whole FFE in about half the iterations
+* of the default solver, with the same point.
+.options num_threads=1 rshunt=1e10 klu
 .param dvt_sigma=@SIGMA@
 .param upper_taps=@UPPER_TAPS@
 

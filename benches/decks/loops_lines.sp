@@ -6,7 +6,8 @@
 .include @CELLS@
 .include @INSTANCES@
 .include @START@
-.options num_threads=1 rshunt=1e10
+* KLU costs less an iteration here than the default solver, with the same point.
+.options num_threads=1 rshunt=1e10 klu
 .param dvt_sigma=@SIGMA@
 
 * ----------------------------------------------------------------------------
