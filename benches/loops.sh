@@ -35,8 +35,7 @@ fill() {
 }
 
 # Gmin stepping prints singular-matrix warnings on its way, and these are
-# not failures. A deck that stops is kept with its log under the attempt's
-# name.
+# not failures.
 solved() {
   local deck=$1 marker=$2 base=${1%.sp}
   ngspice -b "$deck" >"$base.log" 2>&1 || return 1
@@ -49,6 +48,7 @@ run_deck() {
 }
 
 # A point is tried from each start in turn: fill arguments, then the starts.
+# The log of an attempt that fails is kept under its number.
 solve_point() {
   local template=$1 base=$2 marker=$3 fields=$4 start attempt=0; shift 4
   for start in "$@"; do
