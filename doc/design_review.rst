@@ -311,3 +311,94 @@ earlier reviews missed. The table gives what was found.
      - None yet. The offset bench measures the slicers and trims with that
        spread; the lane bench has no mismatch.
      - offset bench: the operating points of each seed.
+
+5. Review after the logic, model and corners landings
+=====================================================
+
+The landed tree was read block by block: the netlists with single-block
+mismatch checks at tt, the offset bench with its run folders, the training
+logic with a Yosys synthesis, and a trial of the stock asap7 flow through
+clock-tree synthesis. The table gives each finding with the run that now
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - @R20@
+   * - R21
+     - @R21@
+   * - R21a
+     - @R21a@
+   * - R22
+     - The offset bench clocked the monitor slicer on clk0 every cycle, where
+       the lane clocks it every fourth cycle through its phase multiplexer,
+       fine delay and clock gate. Fired beside it, seed 2's even slicer
+       flipped at -30 mV in place of 0 mV at ff_cold.
+     - serious
+     - The offset bench clocks the monitor as the lane does. A kickback bench
+       clocks it the same way at every phase code and bounds the shift of
+       each data slicer's threshold, against the monitor clock held still,
+       at 2 mV, a quarter of the 8 mV offset limit.
+     - kickback bench: ``monitor_kickback`` at every corner.
+   * - R23
+     - The delay-line gain loop compares a 35 mV replica step through single
+       1-fin pairs (about 30 mV sigma), so under 15 mV threshold mismatch
+       every seed has a line outside 0.9 to 1.05 and up to half the shunt
+       controls rail.
+     - serious
+     - None yet. Comparison and common-mode pairs of eight or more instances,
+       a reference step near 0.15 of vdd and a limited shunt range are
+       proposed (design failures, section 1.6). The rows stand in
+       ``signoff/pending``.
+     - loops bench: ``line_gain_low`` and ``line_gain_high`` at 32 seeds,
+       every corner.
+   * - R24
+     - The VTGA cells' quads and unit sources are single devices in weak
+       inversion, so the largest step error is 2.2 to 8.1 LSB (worst on the
+       carry between 7 and 8) and full scale falls to 0.115 of the cursor.
+     - serious
+     - None yet. One instance a unit, out of weak inversion, and per-code
+       weights in the model are proposed (design failures, section 2.12). The
+       rows stand in ``signoff/pending``.
+     - loops bench: ``weight_step_mismatch`` and ``full_scale_mismatch`` at
+       32 seeds, every corner.
+   * - R25
+     - The summing common-mode loop's target sits at the window's floor and
+       its PMOS only sources current, so the common mode spans 0.428 to
+       0.701 V over the seeds and the loop shuts off in some seeds.
+     - serious
+     - None yet. A reference ratio near 0.78, resized bleed legs and an
+       amplifier and bleed reference of several instances are proposed
+       (design failures, section 2.13). The rows stand in
+       ``signoff/pending``.
+     - loops bench: ``sum_cm_low`` and ``sum_cm_high`` in four-tap and
+       two-tap mode at 32 seeds, every corner.
+   * - R26
+     - The logic maps to about 39,500 cells and 3,708 flops, holds several
+       products and a wide popcount in one clk_div cycle, and misses setup by
+       1,431 ps at the slow corner after clock-tree synthesis.
+     - serious
+     - None yet. The logic is to be split into step modules with a shared,
+       pipelined multiplier and one clock tree.
+     - nothing yet. The flow rows stand in ``signoff/pending``.
+   * - R27
+     - The training ranks codes in whole threshold codes where a tap code
+       moves the eye 0.5 to 2 mV, and its projections rest on about 1,000
+       samples a tap.
+     - serious
+     - None yet.
+     - model bench: ``trained_eye_ratio``, pending.
+   * - R28
+     - Seventeen capacitor lines in each slicer netlist ran the name into the
+       first node, so the wire loads on the level, step and leg-gate nets
+       were missing and ngspice built a junk node.
+     - moderate
+     - The lines are repaired (design failures, section 5.13).
+     - ctest ``netlist.blocks``, with the garbled case ``netlist.garbled``.
