@@ -16,7 +16,7 @@ ui=80e-12
 ui_ps=80
 tx_start_ps=200          # transmitter leaves zero differential here
 spacings=(15 31 47)      # FFE bench: slow path alone at three loads, about 18, 33 and 41 ps at tt
-lane_bits=256
+lane_bits=245           # 136 bits compared after the settling span, over one PRBS7 period
 settle_bits=64
 model_bits=1000000       # model bench
 lane_model_bits=100000   # the lane bench's own training run, a check of the codes only
@@ -45,7 +45,9 @@ if [[ $mode == ffe ]]; then
   bash "$root/benches/sampling.sh" "$dir/sampling" >sampling.out || fail "sampling characterisation failed"
   sampling_ps=$(value sampling_instant_ps sampling.out)
   characterise_taps "${spacings[@]}"
-  weight_tables "${spacings[@]}"
+  w=(0 0 0 0); dly=${spacings[1]}
+  reference_nodesets
+  weight_points
   "$bin/link/hl_link" fit --taps taps --spacings "$(IFS=,; echo "${spacings[*]}")" \
     --ui "$ui" --pulse-start-ps "$tx_start_ps" >fit.out || fail "model fit failed"
   cat fit.out

@@ -28,6 +28,7 @@ phases_per_run=4
 quiet_ps=720             # sources of every run equal until here
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 ui_ps=80
+sweep_step_ps=4          # fine range within 0.35 ps and step within 0.06 ps of 2 ps runs, tt and ss_cold
 
 # ----------------------------------------------------------------------------
 # Deck parts
@@ -118,7 +119,7 @@ calibrate() {
     echo ".save v(clk_sel) v(clk_fine) v(clk_mon)"
     echo ".control"
     echo "stop when time > $(( after + frame_ps + 200 ))p"
-    echo "tran 1p $(( after + frame_ps + 300 ))p 0 2p uic"
+    echo "tran 1p $(( after + frame_ps + 300 ))p 0 ${sweep_step_ps}p uic"
     for (( f = 0; sweep && f < codes; f++ )); do
       t=$(( first + (2 * f + 1) * period_ps - 5 ))
       echo "meas tran sel$f when v(clk_sel)=$half rise=1 td=${t}p"
@@ -166,7 +167,8 @@ sweep_deck() {
   local name=$1 group=$2 timing=$3 delays=$4
   awk -v vdd="$vdd" -v group="$group" -v start="$start_ps" -v period="$period_ps" \
       -v frame="$frame_ps" -v word="$word_ps" -v aperture="$aperture_ps" -v amp="$data_v" \
-      -v codes="$codes" -v nph="$phases_per_run" -v half="$half" -v expected="$name.expected" -v quiet="$quiet_ps" '
+      -v codes="$codes" -v nph="$phases_per_run" -v half="$half" -v expected="$name.expected" -v quiet="$quiet_ps" \
+      -v step="$sweep_step_ps" '
     function modulo(a, m) { a = a - m * int(a / m); return a < 0 ? a + m : a }
     function absolute(x) { return x < 0 ? -x : x }
     function level(x) { return x ? vdd : 0 }
@@ -259,7 +261,7 @@ sweep_deck() {
       print ".save v(clk_mon) v(mon_bit)"
       print ".control"
       printf "stop when time > %dp\n", stop
-      printf "tran 1p %dp 0 2p uic\n", stop + 100
+      printf "tran 1p %dp 0 %sp uic\n", stop + 100, step
       for (q = 0; q < nph; q++) for (f = 0; f < codes; f++) {
         k = 1
         for (s = 1; s <= nslot; s++) if (edge_at[s] <= sample[q, f]) k = s
@@ -290,6 +292,7 @@ sweep_deck() {
 # the lane bench's generator, so the table holds for the lane deck.
 step_v=0.01              # per side, as in the data-slicer sampling bench
 halvings=6               # 0.4 ps from a 25 ps bracket
+table_step_ps=2          # the link model's monitor table; a 3 ps step moved its instants by up to 0.5 ps
 hazard_start_ps=600      # first capture edge of the hazard runs
 late_ps=75               # decision read after the gated clk_mon crossing
 
@@ -369,7 +372,7 @@ xsl   in_p in_n clk_mon 0 0 0 0 0 0 mon_q mon_qb vdd 0 monitor_slicer
 Cbit  mon_bit 0 1f
 .control
 stop when time > ${stop}p
-tran 1p $(( stop + 100 ))p 0 2p uic
+tran 1p $(( stop + 100 ))p 0 ${table_step_ps}p uic
 let diff = v(in_p) - v(in_n)
 set wr_singlescale
 set wr_vecnames

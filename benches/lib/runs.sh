@@ -4,6 +4,7 @@
 # Sourced by lane.sh after bench.sh.
 
 response_ps=1300         # recorded span of each tap response after the pulse
+tap_step_ps=5            # within 0.21 % of the peak of a 2 ps run, tt
 
 static_slicer_loads() {
   cat <<END
@@ -42,7 +43,7 @@ characterise_taps() {
         ffe_instance
         static_slicer_loads
         echo ".save v(sum_p) v(sum_n)"
-        echo ".tran 1p $(( tx_start_ps + line_delay_ps + response_ps ))p 0 2p"
+        echo ".tran 1p $(( tx_start_ps + line_delay_ps + response_ps ))p 0 ${tap_step_ps}p"
         echo ".end"
       } >"taps/tap_s${spacing}_k${k}.sp"
       (cd taps && run_spice "tap_s${spacing}_k${k}.sp")
@@ -87,41 +88,26 @@ reference_nodesets() {
 # Weight table: pad to summing node gain of VTGA0 at 100 MHz for every code
 # ----------------------------------------------------------------------------
 # The four VTGAs are one circuit at one input common mode, so the table of
-# VTGA0 relative to its code +15 serves every tap. Each code costs a full
-# operating point, which is why one table is measured and not four.
-weight_tables() {
-  local code bits b
-  mkdir -p taps
-  w=(0 0 0 0); dly=${spacings[1]}
-  reference_nodesets
-  {
-    echo "weight table"
-    ffe_ac_fixture
-    cat nodesets.sp
-    echo ".control"
-    for (( code = -15; code <= 15; code++ )); do
-      bits=($(sign_magnitude "$code" 5))
-      for b in 0 1 2 3 4; do echo "alter vw0_$(( 4 - b )) = $(awk -v v="$SIGNOFF_VDD" -v b="${bits[b]}" 'BEGIN { print v * b }')"; done
-      echo "ac lin 1 100meg 100meg"
-      echo "let g = real((v(sum_p) - v(sum_n)) / (v(pad_p) - v(pad_n)))"
-      echo "echo weight \$&g"
-    done
-    echo ".endc"
-    echo ".end"
-  } >weights.sp
-  ngspice -b weights.sp >weights.log 2>weights.err || fail "ngspice failed on weights.sp"
-  cat weights.err >>weights.log
-  grep -Eiq '^(error|fatal)' weights.log && fail "ngspice reported an error on weights.sp"
-  awk '$1 == "weight" { gain[n++] = $2 }
-       END { if (n != 31) exit 1
-             for (k = 0; k < 4; k++) for (c = 0; c < 31; c++) print k, c - 15, gain[c] }' weights.log >taps/weights.txt \
-    || fail "weight table incomplete"
+# VTGA0 serves every tap. It is the characterisation's table, whose blocks are
+# solved alone and patched into the node sets, because on the whole FFE every
+# code went through gmin stepping. Both agree within 0.02 % at tt.
+weight_points() {
+  mkdir -p taps/weights
+  (
+    source "$root/benches/lib/characterise.sh"
+    cd taps/weights
+    reference_point
+    block_points
+    weight_table
+  )
+  cp taps/weights/weights.txt taps/weights.txt
 }
 
 # ----------------------------------------------------------------------------
 # FFE and data slicers on the long channel
 # ----------------------------------------------------------------------------
 ffe_bits=160
+ffe_step_ps=4            # eye within 0.02 mV and 0.001 UI of a 2 ps run at tt
 
 # supply current of the FFE alone and the summing common mode in one mode
 ffe_operating_point() {
@@ -174,7 +160,7 @@ run_ffe() {
     ffe_instance
     slicer_pair
     echo ".save v(sum_p) v(sum_n) v(d_even) v(d_odd) i(vdd) i(vbsup)"
-    echo ".tran 1p $(( tx_start_ps + (ffe_bits + 2) * ui_ps + line_delay_ps ))p 0 2p"
+    echo ".tran 1p $(( tx_start_ps + (ffe_bits + 2) * ui_ps + line_delay_ps ))p 0 ${ffe_step_ps}p"
     echo ".end"
   } >ffe.sp
   run_spice ffe.sp
@@ -205,6 +191,8 @@ measure_eye() {
 # ----------------------------------------------------------------------------
 # Whole lane on transistors
 # ----------------------------------------------------------------------------
+lane_step_ps=3           # eye within 0.09 mV, energy within 0.01 % of a 2 ps run at tt
+
 # The monitor sits where the training left it (mon_ph, mon_fine, mon_edge and
 # thr), and phase0 crosses half the supply at monitor_ps, or with clk_d0.
 run_lane() {
@@ -233,7 +221,7 @@ run_lane() {
     echo "Cbit mon_bit 0 1f"
     echo ".save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(clk_word) v(mon_bit)"
     echo ".save v(xlane.sum_p) v(xlane.sum_n) v(xlane.clk_mon) v(clk_d0) v(phase0) i(vdd) i(vbsup)"
-    echo ".tran 1p $(( tx_start_ps + lane_bits * ui_ps + line_delay_ps ))p 0 2p"
+    echo ".tran 1p $(( tx_start_ps + lane_bits * ui_ps + line_delay_ps ))p 0 ${lane_step_ps}p"
     echo ".end"
   } >lane.sp
   run_spice lane.sp
