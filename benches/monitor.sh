@@ -28,7 +28,7 @@ phases_per_run=4
 quiet_ps=720             # sources of every run equal until here
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 ui_ps=80
-sweep_step_ps=4          # fine range within 0.35 ps and step within 0.06 ps of 2 ps runs, tt and ss_cold
+sweep_step_ps=2          # a 4 ps step stopped on a time step too small at tt
 
 # ----------------------------------------------------------------------------
 # Deck parts
