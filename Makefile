@@ -7,7 +7,7 @@ MODEL   := $(BUILD)/model
 CONFIG  := signoff/hairline.toml
 JOBS    ?= $(shell nproc)
 
-.PHONY: all model unit lane model-tt signoff test plots clean rtl-lint rtl-reset rtl-smoke
+.PHONY: all model unit lane model-tt offset-sweep signoff test plots clean rtl-lint rtl-reset rtl-smoke
 
 all: model
 
@@ -84,6 +84,13 @@ MODEL_RUN   := build/signoff/hairline.sim.model/spec/model/tt
 
 model-tt: model
 	signoff sim $(CONFIG) model --corner tt
+
+# The offset bench takes four of its 32 seeds in the sign-off run. The whole
+# sweep costs about 80 CPU minutes a corner and is run here, one corner at a
+# time (make offset-sweep CORNER=ss_cold).
+CORNER ?= tt
+offset-sweep:
+	OFFSET_SEEDS=32 signoff sim $(CONFIG) offset --corner $(CORNER) --out $(BUILD)/offset-sweep-$(CORNER)
 
 plots: model
 	$(MODEL)/channel/hl_channel response long $(BUILD)/long.csv

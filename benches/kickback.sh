@@ -10,11 +10,12 @@ dir=${SIGNOFF_DIR:?}
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 
-fail() { echo "error: $*" >&2; exit 1; }
+source "$root/benches/lib/bench.sh"
 
 cd "$dir"
 iverilog -g2012 -o kickback_stepper.vvp "$root/tb/kickback_stepper.sv" || fail "stepper did not compile"
-sed -e "s|@HEADER@|$header|" -e "s|@NETLIST@|$netlist|" "$root/benches/decks/kickback.sp" >kickback.sp
+ivlng=$(ngspice_library)/ivlng
+sed -e "s|@HEADER@|$header|" -e "s|@NETLIST@|$netlist|" -e "s|@IVLNG@|$ivlng|" "$root/benches/decks/kickback.sp" >kickback.sp
 ngspice -b kickback.sp >kickback.log 2>&1 || fail "ngspice failed on kickback.sp (see $dir/kickback.log)"
 
 # A transient that stops on 'timestep too small' runs once more with a 3 ps

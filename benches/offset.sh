@@ -11,9 +11,11 @@ dir=${SIGNOFF_DIR:?}
 source "$root/benches/lib/bench.sh"
 source "$root/benches/lib/offset.sh"
 
-seeds=32
-(( ${OFFSET_SEEDS:-0} > 0 )) && seeds=$OFFSET_SEEDS   # fewer seeds for manual runs only
-jobs=${OFFSET_JOBS:-3}   # seeds at once; the sign-off run has no other setting for it
+# Each seed costs about 150 CPU s, so the sign-off run takes the first four of
+# the 32 fixed seeds, and make offset-sweep runs all of them.
+seeds=${OFFSET_SEEDS:-4}
+(( seeds >= 1 && seeds <= 32 )) || fail "OFFSET_SEEDS must be 1 to 32"
+jobs=1                   # signoff runs every bench on one core
 dvt_sigma=15m            # threshold sigma of every device
 ui_ps=80
 clock_ps=100             # first clk_d0 crossing, odd slicer 80 ps later
@@ -52,6 +54,7 @@ echo "trained codes: dly $dly, weights ${w[*]}, tap_en $tap_en" >&2
 # ----------------------------------------------------------------------------
 # Stepper
 # ----------------------------------------------------------------------------
+ivlng=$(ngspice_library)/ivlng
 iverilog -g2012 -Poffset_stepper.WARMUP_TICKS=$warmup_ticks -Poffset_stepper.STEP_TICKS=$step_ticks \
   -Poffset_stepper.SOFS_TICKS=$sofs_ticks -o stepper.vvp "$root/tb/offset_stepper.sv" || fail "stepper did not compile"
 sequence_cycles=$(( warmup_ticks + 6 * (3 * step_ticks + 2 * sofs_ticks) + 4 ))
@@ -178,7 +181,7 @@ sequence_deck() {
     echo "+ ofso5_d ofso4_d ofso3_d ofso2_d ofso1_d ofso0_d sofs5_d sofs4_d sofs3_d sofs2_d sofs1_d sofs0_d"
     echo "+ thr5_d thr4_d thr3_d thr2_d thr1_d thr0_d] stepper"
     # ngspice lowers the case of the deck, so the stepper is named from the run folder
-    echo ".model stepper d_cosim simulation=\"ivlng\" lib_args=[\"libvvp\", \"/usr/local/lib/ngspice/ivlng\"] sim_args=[\"stepper.vvp\"] delay=1e-12"
+    echo ".model stepper d_cosim simulation=\"ivlng\" lib_args=[\"libvvp\", \"$ivlng\"] sim_args=[\"stepper.vvp\"] delay=1e-12"
     echo "acode [cal_d trained_d ofse5_d ofse4_d ofse3_d ofse2_d ofse1_d ofse0_d"
     echo "+ ofso5_d ofso4_d ofso3_d ofso2_d ofso1_d ofso0_d sofs5_d sofs4_d sofs3_d sofs2_d sofs1_d sofs0_d"
     echo "+ thr5_d thr4_d thr3_d thr2_d thr1_d thr0_d] [cal trained ofse5 ofse4 ofse3 ofse2 ofse1 ofse0"
@@ -515,6 +518,7 @@ cat seed*.row | awk -v limit="$limit_code" -v check="$check_mv" -v reach="$coars
     if (monitor_outside != "") printf "monitor flips beyond its %d mV ramp, counted as %d mV, seeds:%s\n", mreach, mreach, monitor_outside
     if (bad_check != "") { printf "reduced deck differs from the whole FFE by more than %s mV, seeds:%s\n", check, bad_check > "/dev/stderr"; exit 1 }
   }' >figures.txt || { cat figures.txt; fail "reduced deck check failed"; }
+echo "seeds = $seeds"
 cat figures.txt
 echo "retried_decks = $(ls ./*.retried 2>/dev/null | wc -l)"
 # The times builtin runs in this shell, because a subshell starts from zero.

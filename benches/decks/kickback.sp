@@ -96,7 +96,7 @@ asense     [tick d_even d_odd] [tick_d d_even_d d_odd_d] sense_bridge
 .model sense_bridge adc_bridge(in_low=0.3 in_high=0.4 rise_delay=1e-12 fall_delay=1e-12)
 astep      [tick_d d_even_d d_odd_d] [run_d ph2_d ph1_d ph0_d l7_d l6_d l5_d l4_d l3_d l2_d l1_d l0_d] stepper
 * ngspice lowers the case of the deck, so the stepper is named from the run folder
-.model stepper d_cosim simulation="ivlng" lib_args=["libvvp", "/usr/local/lib/ngspice/ivlng"] sim_args=["kickback_stepper.vvp"] delay=1e-12
+.model stepper d_cosim simulation="ivlng" lib_args=["libvvp", "@IVLNG@"] sim_args=["kickback_stepper.vvp"] delay=1e-12
 acode      [run_d ph2_d ph1_d ph0_d l7_d l6_d l5_d l4_d l3_d l2_d l1_d l0_d]
 +          [run_u ph2_u ph1_u ph0_u l7 l6 l5 l4 l3 l2 l1 l0] code_bridge
 .model code_bridge dac_bridge(out_low=0 out_high=1 t_rise=10e-12 t_fall=10e-12)

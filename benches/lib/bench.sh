@@ -10,6 +10,16 @@ coupling_cap=220p        # off chip, 22 ns with the 100 ohm loop
 
 fail() { echo "error: $*" >&2; exit 1; }
 
+# Code-model folder of the ngspice on PATH, which holds the Icarus bridge of
+# d_cosim (ivlng) and its libvvp
+ngspice_library() {
+  local binary folder
+  binary=$(command -v ngspice) || fail "ngspice is not on PATH"
+  folder=$(dirname "$(dirname "$(readlink -f "$binary")")")/lib/ngspice
+  [[ -f $folder/ivlng.so && -f $folder/libvvp.so ]] || fail "no ivlng.so and libvvp.so in $folder"
+  echo "$folder"
+}
+
 value() {
   local name=$1 file=$2 found
   found=$(awk -v n="$name" '$1 == n && $2 == "=" { print $3 }' "$file" | tail -n 1)
