@@ -795,8 +795,194 @@ lies beyond ±10 mV in 5 to 10 seeds a corner. Its threshold is found at weight
 0 and checked about 0.5 ns after the summing node returns from the trained
 codes, and the cause is not yet analysed.
 
-7.6 Not yet measured
+7.6 Delay-line, weight and common-mode loops with mismatch
+-----------------------------------------------------------
+
+The loops bench draws the same threshold offsets as the offset bench (15 mV
+sigma on every device, 32 fixed seeds) and measures the three loops that they
+reach. The whole FFE at weight 0 and dly 0 gives the summing-node common mode
+in four-tap mode, the gain of each delay line at 100 MHz and the voltages at
+every VTGA port. A second point gives the common mode in two-tap mode, and the
+bias, termination and lines alone give the line gains at dly 63. Each VTGA is
+then solved alone with its ports held at those voltages, at code 0, at each
+magnitude bit alone of either sign and at ±15 and ±7. Every other code is the
+sum of its bits, because each bit has its own cell, and it agrees with the
+codes solved directly to within 0.006 LSB. Weights are taken relative to the
+cursor at +15 through the lines at dly 0, and step errors are in LSB of each
+tap's own mean step over codes -15 to +15. No figure meets its limit at any
+corner, and each row stands in ``signoff/pending`` as a first attempt
+(design failures, sections 1.6, 2.12 and 2.13).
+
+The table gives the worst seed of each figure in parentheses. The figures come
+from ``signoff sim`` runs of the bench at each corner on commit ffa6468, whose
+circuits are those of this release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Limit
+   * - Lowest delay-line gain at 100 MHz, dly 0 and 63
+     - 0.0005 (9)
+     - 0.0147 (16)
+     - 0.0001 (9)
+     - 0.0003 (6)
+     - 0.9
+   * - Highest delay-line gain at 100 MHz, dly 0 and 63
+     - 11.47 (12)
+     - 5.61 (12)
+     - 15.60 (12)
+     - 14.89 (22)
+     - 1.05
+   * - Shunt controls within 20 mV of a rail, of 96
+     - 42
+     - 23
+     - 45
+     - 49
+     -
+   * - Line output common mode (V)
+     - 0.434 to 0.621
+     - 0.418 to 0.579
+     - 0.376 to 0.596
+     - 0.456 to 0.677
+     -
+   * - Largest weight step error (LSB)
+     - 3.55 (17)
+     - 2.15 (14)
+     - 5.82 (17)
+     - 8.05 (17)
+     - 0.5
+   * - Smallest full-scale weight, relative to the cursor at +15
+     - 0.336 (28)
+     - 0.326 (28)
+     - 0.291 (17)
+     - 0.115 (17)
+     - 0.75
+   * - Smallest full scale of the VTGAs alone
+     - 0.606 (5)
+     - 0.607 (29)
+     - 0.462 (3)
+     - 0.539 (5)
+     -
+   * - Summing common mode, four-tap (V)
+     - 0.457 to 0.636
+     - 0.437 to 0.589
+     - 0.428 to 0.609
+     - 0.481 to 0.674
+     - 0.50 to 0.60
+   * - Summing common mode, two-tap (V)
+     - 0.492 to 0.656
+     - 0.459 to 0.620
+     - 0.446 to 0.631
+     - 0.518 to 0.701
+     - 0.50 to 0.60
+   * - Seeds with the common mode outside 0.50 to 0.60 V, of 32
+     - 8
+     - 15
+     - 18
+     - 8
+     -
+   * - Lowest common-mode loop current a side, four-tap and two-tap (µA)
+     - 0.23, 0.08
+     - 58.3, 10.1
+     - 0.00, 0.00
+     - 0.00, 0.00
+     -
+
+7.7 Monitor kickback
 --------------------
+
+The kickback bench measures how far the monitor slicer moves the data
+slicers' thresholds when it fires. The bias, the summing load with the four
+VTGA tails as current sinks, both data slicers and the monitor share the
+summing node, whose common mode lies within 2 mV of the whole FFE's at rest.
+The monitor is clocked as in the lane, every fourth 6.25 GHz cycle, from eight
+phases 20 ps apart through the phase multiplexer, fine delay and clock gate,
+with phase 0 rising with clk_d0, fine code 0 and threshold code +16. A stepper
+sets a differential current across the summing node at each data-slicer
+instant and searches the threshold of each slicer in each cycle of the
+monitor's frame, first with the monitor clock held low, then at phase codes 0
+to 7. Each threshold is known to within one code (0.15 to 0.20 mV), so a shift
+is given as the largest that its two searches allow. The bench has no
+mismatch.
+
+The table gives the figures of ``signoff sim`` runs of the bench at each
+corner on commit 95a806e, whose circuits are those of this release.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Limit
+   * - Largest threshold shift, bound (mV)
+     - 0.36
+     - 0.30
+     - 0.39
+     - 0.53
+     - 2
+   * - Largest threshold shift, estimate (mV)
+     - 0.18
+     - 0.15
+     - 0.20
+     - 0.36
+     -
+   * - Worst phase code and slicer
+     - 0, odd
+     - 0, even
+     - 0, odd
+     - 5, even
+     -
+   * - One search code at the summing node (mV)
+     - 0.18
+     - 0.15
+     - 0.20
+     - 0.18
+     -
+
+At ff_cold the bound is 0.36 mV both with fine code 15 and with threshold
+code -16 (runs outside CI).
+
+7.8 Data-slicer trim step
+-------------------------
+
+The trim bench puts both data slicers on one summing-node model (334 Ω and
+15 fF a side at 0.76 of vdd, the source of the characterisation's slicer deck,
+where the summing node measures 230 to 320 Ω and 50 to 52 fF a side, design
+failures section 9.7) and ramps the differential at 0.5 mV a cycle through 14
+to 34 mV on each side. In one run the even slicer is at trim -8 and
+the odd one at +8, and in a second run the codes are swapped. A slicer's step
+is its flip at -8 less its flip at +8, over 16, to within 0.03 mV. The
+planted fault that swaps the trim's sign makes both steps negative, so it is
+caught by the lower row. The table gives the steps of ``signoff sim`` runs at
+each corner on commit 5be510a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Limit
+   * - Trim step, even / odd slicer (mV)
+     - 3.82 / 3.85
+     - 3.57 / 3.60
+     - 3.20 / 3.23
+     - 3.88 / 3.88
+     - 2.0 to 4.0
+
+
+7.10 Not yet measured
+---------------------
 
 The two-tap run on the short channel and the flow of the logic are not built,
 so the two-tap rows and the flow rows are not measured. The slicer offset rows
