@@ -331,11 +331,39 @@ covers it.
      - Fix
      - Covered by
    * - R20
-     - @R20@
+     - The offset bench ran the whole FFE and slicers for 35.6 ns a seed
+       at a 4 ps step, about 80 CPU minutes a corner-run against 8, and CI
+       took 93 minutes.
+     - moderate
+     - A replay of settled points was built and cost more, about 4 CPU
+       minutes a seed (design failures, section 8.9). The stepped bench runs
+       one seed at a time with the first four of its 32 seeds in the sign-off
+       run, and the whole sweep is ``make offset-sweep``.
+     - offset bench: ``cpu_seconds`` and ``seeds`` at every corner; the CPU
+       table of datasheet section 7.9.
    * - R21
-     - @R21@
+     - The bench read slicer 0 1.3 ns after a sofs step, where the logic
+       waits 10.24 ns, so at ss_cold seed 4 the search ran to sofs -24 and
+       left 77.5 mV. Flips after an operating point differed from the stepped
+       sequence by up to 25 mV at ff_cold.
+     - serious
+     - Open. The replay showed that first decisions after an operating
+       point are off by about 1 mV a trim code (design failures, section
+       8.10), that the two data slicers kick each other by up to 2 mV
+       (section 5.14), and that level_cm lags the common-mode step at
+       ss_cold beyond the SETTLE wait (section 5.15). No circuit fix is made
+       yet.
+     - offset bench rows, pending; the replay's dynamic runs at ff_cold seed
+       2 and ss_cold seed 4 (side branch).
    * - R21a
-     - @R21a@
+     - The whole-FFE operating point of ff_cold seed 12 at weight 0 is
+       found by neither source nor gmin stepping, so the bench stopped at
+       ff_cold.
+     - moderate
+     - Open. The loops bench solves the same point with gmin stepping
+       started at once and KLU (design failures, sections 8.7 and 8.12). The
+       sign-off run's four seeds do not include seed 12.
+     - loops bench at ff_cold; ``make offset-sweep CORNER=ff_cold``.
    * - R22
      - The offset bench clocked the monitor slicer on clk0 every cycle, where
        the lane clocks it every fourth cycle through its phase multiplexer,
