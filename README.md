@@ -75,12 +75,16 @@ Two commands cover normal use, from a fresh clone:
 | `make test` | builds, runs the C++ unit tests and the logic's lint and synthesis check, then `signoff run signoff/hairline.toml` whole, prints `signoff/pending` and fails on SIGNOFF FAIL |
 
 CI (`.ci/run`) installs the packages that the build uses and runs `make test`.
+The sign-off run takes the offset bench's first four seeds; the whole 32-seed
+sweep costs about 80 CPU minutes a corner and is run with
+`make offset-sweep CORNER=tt` (each corner in turn). Datasheet section 7.5
+gives the figures of both and names their runs.
 
 ## Tools
 
 The project needs ngspice 45 with the ASAP7 BSIM-CMG model, CMake, a C++17
 compiler, Eigen 3, Boost (header-only Boost.Test), Verilator 5 for the logic in
-the link model, Icarus Verilog for the logic's reset test and, through ngspice's d_cosim, the offset bench's search stepper, Yosys with read_slang
+the link model, Icarus Verilog for the logic's reset test and, through ngspice's d_cosim, the search steppers of the offset and kickback benches, Yosys with read_slang
 for its synthesis check, and the sign-off command `signoff`. The plot
 generators (`make plots`) run under Debian's Python with python3-matplotlib.
 `signoff` is the project's sign-off: only a last line of `SIGNOFF PASS` is
