@@ -428,10 +428,11 @@ bound on the same model.
 ==========
 
 The figures below come from the whole sign-off run of CI (``make test``) in a
-fresh clone, on the schematic, except where the link model is named. Each lane
-run simulates 256 bits of PRBS7 and compares the 144 bits that the
-demultiplexer delivers after the settling span. ngspice's devices are
-noiseless in transient, so a count of zero errors over 144 bits shows an open
+fresh clone of commit d07a63d, on the schematic, except where the link model
+or another run is named. Each lane run simulates 245 bits of PRBS7 at a 3 ps
+step limit and compares the 136 bits that the demultiplexer delivers after the
+settling span. ngspice's devices are noiseless in transient, so a count of
+zero errors over 136 bits shows an open
 eye and proves no error rate. Rates from the model are estimates with 2 mV rms
 noise and 0.01 UI rms jitter.
 
@@ -454,26 +455,26 @@ data-clock phase and the monitor position that the logic left.
    * - Trained codes (dly; w0, w1, w2, w3)
      - 11; 15, 13, -4, -15
      - 11; 15, 13, -7, -14
-     - 11; 15, 11, -8, -12
-     - 28; 13, 14, -6, -15
+     - 11; 15, 15, -5, -15
+     - 11; 15, 14, -8, -13
      -
    * - Bit errors / bits counted
-     - 0 / 144
-     - 0 / 144
-     - 0 / 144
-     - 0 / 144
+     - 0 / 136
+     - 0 / 136
+     - 0 / 136
+     - 0 / 136
      - 0 / 127 or more
    * - Eye height at the slicer input (mV)
-     - 59.6
+     - 59.5
      - 46.4
-     - 61.2
-     - 49.7
+     - 61.6
+     - 58.9
      - 40 at ss
    * - Eye width (UI)
      - 0.89
      - 0.82
-     - 0.90
-     - 0.67
+     - 0.84
+     - 0.92
      - 0.30 at ss
    * - Energy (pJ/bit)
      - 0.43
@@ -482,36 +483,37 @@ data-clock phase and the monitor position that the logic left.
      - 0.47
      - 2.2 at tt
    * - Model error, height / width (%)
-     - 0.2 / 1.8
+     - 0.3 / 1.8
      - 0.1 / 0.7
-     - 1.7 / 1.6
-     - 2.0 / 7.0
+     - 0.2 / 1.3
+     - 0.4 / 0.4
      - 20
    * - Eye centre to sampling instant (ps)
      - 13.2
      - 2.3
-     - 4.4
-     - -4.9
+     - 12.4
+     - 10.1
      -
    * - Longest run, first / last bit, transistors (mV)
      - 42.2 / 52.9
      - 36.3 / 44.5
-     - 43.4 / 48.3
-     - 45.6 / 27.5
+     - 37.5 / 59.1
+     - 40.6 / 44.3
      -
    * - Longest run, first / last bit, model (mV)
      - 40.7 / 51.0
      - 33.8 / 42.8
-     - 40.9 / 45.9
-     - 45.9 / 26.8
+     - 48.8 / 67.2
+     - 39.1 / 43.6
      -
 
 The energy counts the lane supply, the monitor clock path among it, and the
 bench bias current. The last two rows give the summing-node level at the first
 and last bit of the seven-bit run of ones, where the FFE's low-frequency
 response shows. With each tap path's compression in the model (section 6) the
-model ends the run 0.7 to 2.4 mV below the transistors at every corner
-(design failures, section 7.2).
+model ends the run 0.7 to 1.9 mV below the transistors at tt, ss_hot and
+ff_cold, but 8.1 mV above them at ss_cold, where the trained codes moved with
+the slicer wire loads repaired (design failures, sections 5.13 and 7.2).
 
 7.2 Training on the link model
 ------------------------------
@@ -538,15 +540,15 @@ The model bench trains the logic on the long channel with random offsets of
    * - Trained codes (dly; w0, w1, w2, w3)
      - 11; 14, 15, -1, -15
      - 11; 14, 14, -10, -14
-     - 11; 15, 9, -3, -15
+     - 11; 14, 13, -1, -15
      - 11; 14, 13, -1, -15
      -
    * - Trained eye over the best grid eye
      - 0.693
      - 0.868
-     - 0.886
+     - 0.714
      - 0.671
-     - 0.8 (not met at tt and ff_cold)
+     - 0.8 (not met at tt, ss_cold and ff_cold)
    * - Best grid eye at the chosen spacing over the best at any spacing
      - 1.00
      - 1.00
@@ -556,7 +558,7 @@ The model bench trains the logic on the long channel with random offsets of
    * - Horizontal margin at 1e-12 (UI, estimate)
      - 0.455
      - 0.346
-     - 0.625
+     - 0.495
      - 0.433
      - 0.2 (stretch)
 
@@ -657,43 +659,55 @@ least-squares codes of the link model for each wire load.
      - ss_cold, doubled
      - Shift
      - Limit (doubled)
+   * - FFE codes (dly; w0, w1, w2, w3)
+     - 31; 15, 10, -15, 1
+     - 15; 15, 15, -15, -6
+     -
+     - 31; 15, 0, -15, 6
+     - 15; 15, 15, -15, -7
+     -
+     -
    * - FFE eye height (mV)
-     - 32.0
+     - 24.1
      - 45.2
-     - +13.2
-     - 43.0
-     - 65.8
-     - +22.8
+     - +21.1
+     - 43.1
+     - 65.7
+     - +22.6
      - 40
    * - FFE eye width (UI)
-     - 0.87
+     - 0.73
      - 0.85
-     - -0.02
-     - 0.82
+     - +0.12
+     - 0.87
      - 0.86
-     - +0.04
+     - -0.01
      - 0.30
-   * - Worst slicer offset after trim (mV)
-     - 10.0
-     - 19.9
-     - +9.9
-     - 77.5
-     - 16.0
-     - -61.5
-     - 8 (not met)
+   * - Worst slicer offset after trim, seeds 1 to 4 (mV)
+     - 3.05
+     - 3.05
+     - 0.00
+     - 25.5
+     - 17.2
+     - -8.3
+     - 8 (not met at ss_cold)
 
 The FFE eye with doubled wires is larger than with nominal wires because the
-least-squares fit picks other codes on the slower taps, not because the doubled
-loads help. The worst offsets move with single seeds whose summing node is
-still settling when it is read (section 7.5), not with the wire loads: 62 and
-60 of the 64 residuals lie within 8 mV with either load.
+least-squares fit picks other codes and another spacing for each load, not
+because the doubled loads help, so these shifts are not wire shifts. Since
+the FFE bench's tap runs moved from a 2 ps to a 5 ps step (design failures,
+section 11.9) the nominal fit at ss_hot chooses dly 31 in place of dly 15, and
+its eye fell from 32.0 to 24.1 mV. The worst offset at ss_cold moves with
+seed 4, whose summing node is still settling when it is read (section 7.5),
+not with the wire loads. The same codes at both loads are not yet compared.
 
 7.5 Slicer offsets with mismatch
 --------------------------------
 
 The offset bench gives every device a threshold offset (delvtrand) drawn from a
-normal distribution of 15 mV sigma, with 32 fixed seeds and the trained codes of
-the corner. The whole FFE with all three slicers gives the summing-node
+normal distribution of 15 mV sigma, with fixed seeds and the trained codes of
+the corner. The sign-off run takes seeds 1 to 4 of the 32, one at a time,
+because a seed costs 190 to 320 CPU s, and ``make offset-sweep`` runs all 32. The whole FFE with all three slicers gives the summing-node
 operating point at weight 0 and at the trained codes. A transient of the bias,
 the summing load, both data slicers and the monitor then runs the logic's
 searches with one decision a step: both trims with cal asserted, sofs against
@@ -715,8 +729,86 @@ its decision changes, found on a ramp with the final codes held from the
 operating point, less the trained summing node without the ramp. A flip beyond
 ±10 mV is found again on a ±150 mV ramp. The untrimmed figure is an estimate:
 the flip on the final codes plus the final trim times the nominal trim step,
-less the trained summing node at sofs 0. The figures come from the CI sign-off
-run, at nominal wire loads.
+less the trained summing node at sofs 0.
+
+The table gives the four seeds of this release's sign-off run, at nominal and
+doubled wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_hot, wires doubled
+     - ss_cold, wires doubled
+     - Limit
+   * - Worst residual offset of a data slicer (mV)
+     - 4.48 (seed 1)
+     - 3.05 (seed 4)
+     - 25.5 (seed 4)
+     - 20.0 (seed 2)
+     - 3.05 (seed 4)
+     - 17.2 (seed 4)
+     - 8
+   * - Worst untrimmed offset, estimate (mV)
+     - 173.0
+     - 181.8
+     - 192.7
+     - 188.3
+     - 185.3
+     - 194.1
+     - reported
+   * - Seeds with a search ending at ±31
+     - 0
+     - 0
+     - 0
+     - 1 (sofs at the trained codes)
+     - 0
+     - 0
+     -
+   * - Worst monitor zero (mV)
+     - beyond 10
+     - 2.5
+     - beyond 10
+     - beyond 10
+     - 3.2
+     - beyond 10
+     -
+   * - Nominal trim step (mV)
+     - 3.80
+     - 3.55
+     - 3.06
+     - 3.93
+     - 3.55
+     - 3.06
+     -
+   * - Transients retried at a finer step
+     - 0
+     - 0
+     - 0
+     - 4
+     - 0
+     - 0
+     -
+   * - CPU time of the bench (s)
+     - 866
+     - 807
+     - 960
+     - 1290
+     - 761
+     - 883
+     -
+
+Seed 4 at ss_cold repeats the bench artefact described below, and ff_cold seed
+3 ends its sofs search at the trained codes at code 31. Seed 12, whose
+whole-FFE point at ff_cold did not converge, is not among the four. The next
+table gives the 32-seed figures of the previous release's sign-off run (commit
+89a867b), made with the same bench before the slicer wire-load repair (design
+failures, section 5.13), with three seeds at a time. A 32-seed sweep of this
+release was not run.
 
 .. list-table::
    :header-rows: 1
@@ -782,8 +874,8 @@ run, at nominal wire loads.
      - stopped at seed 12
      -
 
-At tt every residual lies within 8 mV. At ss_hot two residuals are 8.6 and
-10.0 mV. At ss_cold one seed (seed 4) ends 77.5 and 61.0 mV off: its trained
+In that run every residual at tt lies within 8 mV, and at ss_hot two
+residuals are 8.6 and 10.0 mV. At ss_cold one seed (seed 4) ends 77.5 and 61.0 mV off: its trained
 summing node at sofs 0 is 127.5 mV, the search of sofs at the trained codes
 moves sofs by 24 codes, and the summing node does not settle within the step
 (it moved from +4 to -120 mV over 2 ns), so slicer 0 is read on a moving node
@@ -794,6 +886,19 @@ and the rows are not measured (design failures, section 8.5). The monitor zero
 lies beyond ±10 mV in 5 to 10 seeds a corner. Its threshold is found at weight
 0 and checked about 0.5 ns after the summing node returns from the trained
 codes, and the cause is not yet analysed.
+
+A replay of settled points was built to bring all 32 seeds within 10 CPU
+minutes a corner and to clock the monitor as in the lane, but it cost about 4
+CPU minutes a seed and is kept off the main line (design failures, section
+8.9). Its runs explain part of the misses. A slicer's first decisions after an
+operating point are off by about 1 mV a trim code (section 8.10), the two data
+slicers kick each other's flips by up to 2 mV through the shared summing node
+(section 5.14), and at ss_cold seed 4 level_cm is still 41 mV from its settled
+point when the logic's SETTLE wait ends, so a dynamic run reads flips more
+than 1.5 mV from the settled ones (section 5.15). The stepped bench in the
+sign-off run still clocks the monitor from clk0 on every cycle, and the
+kickback of the lane's own monitor clocking is held by its own bench (section
+7.7).
 
 7.6 Delay-line, weight and common-mode loops with mismatch
 -----------------------------------------------------------
@@ -981,13 +1086,131 @@ each corner on commit 5be510a.
      - 2.0 to 4.0
 
 
+7.9 Cost of the sign-off run
+----------------------------
+
+The sign-off run of commit d07a63d took 2,811 s for ``make test`` on 8 cores
+(2,840 s with the package step of CI), against an aim of 30 minutes. signoff
+ran the benches side by side, one core each, for 2,448 s, and the three
+planted faults took 233 s after them. The table gives each bench's time per
+corner-run in that run, from the start and end of its run folder, with eight
+runs sharing the eight cores. The characterisation inside the model, lane and
+logic benches took 299 to 357 CPU s of each of those runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner-runs
+     - tt (s)
+     - ss_hot (s)
+     - ss_cold (s)
+     - ff_cold (s)
+     - Doubled wires, ss_hot / ss_cold (s)
+     - Sum (min)
+   * - delay
+     - 4
+     - 140
+     - 157
+     - 161
+     - 141
+     -
+     - 10.0
+   * - vtga
+     - 4
+     - 140
+     - 137
+     - 234
+     - 135
+     -
+     - 10.8
+   * - monitor
+     - 4
+     - 426
+     - 408
+     - 432
+     - 439
+     -
+     - 28.4
+   * - ffe
+     - 5
+     - 460
+     - 439
+     - 478
+     -
+     - 407 / 488
+     - 37.9
+   * - trim
+     - 4
+     - 46
+     - 48
+     - 47
+     - 58
+     -
+     - 3.3
+   * - kickback
+     - 4
+     - 267
+     - 293
+     - 287
+     - 327
+     -
+     - 19.6
+   * - offset (four seeds)
+     - 6
+     - 871
+     - 812
+     - 967
+     - 1299
+     - 764 / 886
+     - 93.3
+   * - loops
+     - 4
+     - 275
+     - 224
+     - 388
+     - 416
+     -
+     - 21.7
+   * - model
+     - 4
+     - 383
+     - 360
+     - 341
+     - 332
+     -
+     - 23.6
+   * - logic
+     - 1
+     - 359
+     -
+     -
+     -
+     -
+     - 6.0
+   * - lane
+     - 4
+     - 923
+     - 872
+     - 918
+     - 969
+     -
+     - 61.4
+
+The benches add up to 316 CPU minutes, so eight cores need about 40 minutes
+however they are packed. The offset bench alone is 93 minutes with four seeds,
+and its budget of 10 CPU minutes a corner-run is not met (design failures,
+section 8.9). A characterisation cut of about 40 % is built but kept off the
+main line (section 9.5). Each bench's time-out in ``signoff/hairline.toml`` is
+at least twice its time in this run.
+
 7.10 Not yet measured
 ---------------------
 
 The two-tap run on the short channel and the flow of the logic are not built,
 so the two-tap rows and the flow rows are not measured. The slicer offset rows
-are not measured at ff_cold, where the offset bench stops at the operating
-point of one seed (section 7.5). Each stands in ``signoff/pending``.
+are measured on four of the 32 seeds in the sign-off run (section 7.5). Each
+stands in ``signoff/pending``.
 
 8. Corners and crossings
 ========================
