@@ -695,9 +695,9 @@ least-squares codes of the link model for each wire load.
 The FFE eye with doubled wires is larger than with nominal wires because the
 least-squares fit picks other codes and another spacing for each load, not
 because the doubled loads help, so these shifts are not wire shifts. Since
-the FFE bench's tap runs moved from a 2 ps to a 5 ps step (design failures,
-section 11.9) the nominal fit at ss_hot chooses dly 31 in place of dly 15, and
-its eye fell from 32.0 to 24.1 mV. The worst offset at ss_cold moves with
+the FFE bench's tap runs moved from a 2 ps to a 5 ps step and the slicer wire
+loads were repaired (design failures, sections 11.9 and 5.13) the nominal fit
+at ss_hot chooses dly 31, and its eye fell from 32.0 to 24.1 mV. The worst offset at ss_cold moves with
 seed 4, whose summing node is still settling when it is read (section 7.5),
 not with the wire loads. The same codes at both loads are not yet compared.
 
