@@ -920,7 +920,8 @@ corner, and each row stands in ``signoff/pending`` as a first attempt
 
 The table gives the worst seed of each figure in parentheses. The figures come
 from ``signoff sim`` runs of the bench at each corner on commit ffa6468, whose
-circuits are those of this release.
+circuits are those of this release, and the sign-off run of d07a63d printed
+the same figures for the six rows.
 
 .. list-table::
    :header-rows: 1
@@ -1016,7 +1017,8 @@ is given as the largest that its two searches allow. The bench has no
 mismatch.
 
 The table gives the figures of ``signoff sim`` runs of the bench at each
-corner on commit 95a806e, whose circuits are those of this release.
+corner on commit 95a806e, whose circuits are those of this release. The
+sign-off run of d07a63d printed the same bounds (0.30 to 0.53 mV).
 
 .. list-table::
    :header-rows: 1
@@ -1066,8 +1068,9 @@ to 34 mV on each side. In one run the even slicer is at trim -8 and
 the odd one at +8, and in a second run the codes are swapped. A slicer's step
 is its flip at -8 less its flip at +8, over 16, to within 0.03 mV. The
 planted fault that swaps the trim's sign makes both steps negative, so it is
-caught by the lower row. The table gives the steps of ``signoff sim`` runs at
-each corner on commit 5be510a.
+caught by the lower row, as the sign-off run of d07a63d showed. The table
+gives the steps of ``signoff sim`` runs at each corner on commit 5be510a, and
+the sign-off run printed the same span (3.20 to 3.88 mV).
 
 .. list-table::
    :header-rows: 1
