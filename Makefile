@@ -98,7 +98,7 @@ plots: model
 	$(PLOT_PYTHON) tools/plot_channel.py $(BUILD)/long.csv $(BUILD)/short.csv doc/plots/channel_loss.png
 	$(MODEL)/link/hl_link fold --raw $(LANE_RUN)/lane.raw --pos "v(xlane.sum_p)" --neg "v(xlane.sum_n)" \
 	  --ui 80e-12 --centre-ps $$(awk '$$1 == "eye_centre_ps" { print $$3 }' $(LANE_RUN)/eye.out) \
-	  --from 5.3e-9 --to 20.6e-9 --out $(BUILD)/lane_eye.csv
+	  --from 5.32e-9 --to $$(awk 'END { printf "%.4e", (200 + NR * 80) * 1e-12 }' $(LANE_RUN)/lane.bits) --out $(BUILD)/lane_eye.csv
 	$(PLOT_PYTHON) tools/plot_eye.py $(BUILD)/lane_eye.csv "Data-slicer input, whole lane on trained codes, tt (schematic)" doc/plots/lane_eye_tt.png
 	$(PLOT_PYTHON) tools/plot_training.py $(MODEL_RUN)/training_long.csv "Training on the long channel, tt (model)" doc/plots/training_tt.png
 	$(PLOT_PYTHON) tools/plot_bathtub.py $(MODEL_RUN)/bathtub_long.csv "Bathtub of the trained codes, long channel, tt (model estimate)" doc/plots/bathtub_tt.png
