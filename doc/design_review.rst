@@ -370,10 +370,12 @@ covers it.
        fine delay and clock gate. Fired beside it, seed 2's even slicer
        flipped at -30 mV in place of 0 mV at ff_cold.
      - serious
-     - The offset bench clocks the monitor as the lane does. A kickback bench
-       clocks it the same way at every phase code and bounds the shift of
-       each data slicer's threshold, against the monitor clock held still,
-       at 2 mV, a quarter of the 8 mV offset limit.
+     - A kickback bench clocks the monitor as the lane does at every phase
+       code and bounds the shift of each data slicer's threshold, against the
+       monitor clock held still, at 2 mV, a quarter of the 8 mV offset limit.
+       The offset bench of the sign-off run still clocks the monitor from
+       clk0 on every cycle. Its replay, which clocks it as the lane does, is
+       kept off the main line (design failures, section 8.9).
      - kickback bench: ``monitor_kickback`` at every corner.
    * - R23
      - The delay-line gain loop compares a 35 mV replica step through single
