@@ -82,7 +82,7 @@ Two commands cover normal use, from a fresh clone:
 
 CI (`.ci/run`) installs the packages that the build uses and runs `make test`.
 The sign-off run takes the offset bench's first four seeds; the whole 32-seed
-sweep costs about 80 CPU minutes a corner and is run with
+sweep costs 100 to 170 CPU minutes a corner and is run with
 `make offset-sweep CORNER=tt` (each corner in turn). Datasheet section 7.5
 gives the figures of both and names their runs.
 
