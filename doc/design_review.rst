@@ -108,8 +108,13 @@ The first review produced twelve findings.
    * - R11
      - Faults and the lane length were left out of the CPU budget.
      - moderate
-     - Circuit faults aim at the delay and vtga benches.
-     - CI wall time is recorded with each run. The faults are pending.
+     - Circuit faults aim at short benches: the delay bench
+       (``tap_delay_long``) and the one-deck trim bench
+       (``slicer_trim_step_min``). The logic fault builds only the training
+       bench that its test runs.
+     - faults: 3 of 3 caught in 233 s in the sign-off run of d07a63d; the
+       cost of each bench in datasheet section 7.9. The layout fault is
+       pending.
    * - R12
      - The 600 mVppd amplitude has two readings.
      - moderate
