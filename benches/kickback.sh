@@ -37,8 +37,4 @@ grep -E '^(threshold|worst shift) ' kickback.log >&2
 echo "retried_at_3ps = $retried"
 grep -E '^(summing_node_(r_ohm|cm_v)|code_mv|phase[0-7]_max_mv|kickback_(estimate|max)_mv|kickback_phase|kickback_slicer_odd|search_edges) = ' kickback.log
 
-# The times builtin runs in this shell, because a subshell starts from zero.
-times >cpu.end
-awk 'NR == 2 { total = 0
-               for (i = 1; i <= 2; i++) { split($i, part, /[ms]/); total += part[1] * 60 + part[2] }
-               printf "cpu_seconds = %.1f\n", total }' cpu.end
+print_cpu_seconds

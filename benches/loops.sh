@@ -273,7 +273,4 @@ grep -v '^#' loops_seeds.txt | awk -v n="$seeds" -v check="$check_lsb" '
   }' || fail "figures incomplete"
 echo "retried_points = $(wc -l <retries.txt)"
 
-times >cpu.end
-awk 'NR == 2 { total = 0
-               for (i = 1; i <= 2; i++) { split($i, part, /[ms]/); total += part[1] * 60 + part[2] }
-               printf "cpu_seconds = %.1f\n", total }' cpu.end
+print_cpu_seconds

@@ -521,8 +521,4 @@ cat seed*.row | awk -v limit="$limit_code" -v check="$check_mv" -v reach="$coars
 echo "seeds = $seeds"
 cat figures.txt
 echo "retried_decks = $(ls ./*.retried 2>/dev/null | wc -l)"
-# The times builtin runs in this shell, because a subshell starts from zero.
-times >cpu.end
-awk 'NR == 2 { total = 0
-               for (i = 1; i <= 2; i++) { split($i, part, /[ms]/); total += part[1] * 60 + part[2] }
-               printf "cpu_seconds = %.1f\n", total }' cpu.end
+print_cpu_seconds

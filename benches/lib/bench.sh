@@ -10,6 +10,15 @@ coupling_cap=220p        # off chip, 22 ns with the 100 ohm loop
 
 fail() { echo "error: $*" >&2; exit 1; }
 
+# User and system time of the bench's finished children. Call it in the
+# bench's own shell, never in a subshell, which starts its times from zero.
+print_cpu_seconds() {
+  times >cpu.end
+  awk 'NR == 2 { total = 0
+                 for (i = 1; i <= 2; i++) { split($i, part, /[ms]/); total += part[1] * 60 + part[2] }
+                 printf "cpu_seconds = %.1f\n", total }' cpu.end
+}
+
 # Code-model folder of the ngspice on PATH, which holds the Icarus bridge of
 # d_cosim (ivlng) and its libvvp
 ngspice_library() {
