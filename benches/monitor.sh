@@ -28,7 +28,8 @@ phases_per_run=4
 quiet_ps=720             # sources of every run equal until here
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 ui_ps=80
-sweep_step_ps=2          # a 4 ps step stopped on a time step too small at tt
+timing_step_ps=2         # the fine-delay figures
+sweep_steps="4 2"        # sweep step limits, the next one after a stop
 
 # ----------------------------------------------------------------------------
 # Deck parts
@@ -79,10 +80,24 @@ level_source() {
 run_deck() {
   local base=${1%.sp}
   ngspice -b "$1" >"$base.log" 2>&1 || fail "ngspice failed on $1 (see $dir/$base.log)"
+  check_log "$1"
+}
+
+check_log() {
+  local base=${1%.sp}
   if grep -Eiq 'simulation\(s\) aborted|timestep too small|singular matrix|^error' "$base.log"; then
     fail "ngspice reported an error on $1 (see $dir/$base.log)"
   fi
   grep -q '^monitor_done' "$base.log" || fail "$1 did not complete (see $dir/$base.log)"
+}
+
+# as run_deck, but a stop on a time step too small returns 1 and keeps the log
+try_deck() {
+  local base=${1%.sp} status=0
+  ngspice -b "$1" >"$base.log" 2>&1 || status=$?
+  grep -qi 'timestep too small' "$base.log" && return 1
+  (( status == 0 )) || fail "ngspice failed on $1 (see $dir/$base.log)"
+  check_log "$1"
 }
 
 # ----------------------------------------------------------------------------
@@ -94,7 +109,7 @@ run_deck() {
 # is inside the delay chain at any corner. The gated edge after the sweep
 # gives the gate delay and the counter state.
 calibrate() {
-  local name=$1 sel=$2 sweep=$3 b f t from to
+  local name=$1 sel=$2 sweep=$3 step=$4 b f t from to
   local first=$(( start_ps + 20 * sel + frame_ps ))
   local after=$(( first + sweep * codes * 2 * period_ps ))
   {
@@ -119,7 +134,7 @@ calibrate() {
     echo ".save v(clk_sel) v(clk_fine) v(clk_mon)"
     echo ".control"
     echo "stop when time > $(( after + frame_ps + 200 ))p"
-    echo "tran 1p $(( after + frame_ps + 300 ))p 0 ${sweep_step_ps}p uic"
+    echo "tran 1p $(( after + frame_ps + 300 ))p 0 ${step}p uic"
     for (( f = 0; sweep && f < codes; f++ )); do
       t=$(( first + (2 * f + 1) * period_ps - 5 ))
       echo "meas tran sel$f when v(clk_sel)=$half rise=1 td=${t}p"
@@ -136,7 +151,6 @@ calibrate() {
     echo ".endc"
     echo ".end"
   } >"$name.sp"
-  run_deck "$name.sp"
 }
 
 # timing file for a sweep: mux and gate delays (ps), counter state, fine delays
@@ -164,11 +178,11 @@ timing_file() {
 # the data is held in 160 ps slots centred on the fine range, so a decision on
 # any other clk_sel edge reads another slot of the PRBS.
 sweep_deck() {
-  local name=$1 group=$2 timing=$3 delays=$4
+  local name=$1 group=$2 timing=$3 delays=$4 step=$5
   awk -v vdd="$vdd" -v group="$group" -v start="$start_ps" -v period="$period_ps" \
       -v frame="$frame_ps" -v word="$word_ps" -v aperture="$aperture_ps" -v amp="$data_v" \
       -v codes="$codes" -v nph="$phases_per_run" -v half="$half" -v expected="$name.expected" -v quiet="$quiet_ps" \
-      -v step="$sweep_step_ps" '
+      -v step="$step" '
     function modulo(a, m) { a = a - m * int(a / m); return a < 0 ? a + m : a }
     function absolute(x) { return x < 0 ? -x : x }
     function level(x) { return x ? vdd : 0 }
@@ -280,7 +294,6 @@ sweep_deck() {
     }' "$delays" "$timing" >"$name.body" || fail "could not write $name"
   { deck_head "monitor sweep, group $group"; cat "$name.body"; } >"$name.sp"
   rm -f "$name.body"
-  run_deck "$name.sp"
 }
 
 # ----------------------------------------------------------------------------
@@ -669,13 +682,34 @@ if [[ $mode == table ]]; then
   exit 0
 fi
 
-calibrate timing_low 0 1
+calibrate timing_low 0 1 "$timing_step_ps"
+run_deck timing_low.sp
 timing_file timing_low.log 0 timing_low.txt
-calibrate timing_high 4 0
-timing_file timing_high.log 4 timing_high.txt
 
-sweep_deck sweep_low 0 timing_low.txt timing_low.txt
-sweep_deck sweep_high 1 timing_high.txt timing_low.txt
+# A sweep takes its counter state and gate timing from a short run of its
+# own phase at its own step, and the fine delays from the 2 ps run. A sweep
+# that stops on a time step too small is run again at the next step.
+sweep() {
+  local name=$1 group=$2 step
+  for step in $sweep_steps; do
+    calibrate "wake_$name" $(( 4 * group )) 0 "$step"
+    if try_deck "wake_$name.sp"; then
+      timing_file "wake_$name.log" $(( 4 * group )) "wake_$name.txt"
+      sweep_deck "$name" "$group" "wake_$name.txt" timing_low.txt "$step"
+      if try_deck "$name.sp"; then
+        echo "${name}_step_ps = $step"
+        return
+      fi
+      mv "$name.log" "$name.${step}p.log"
+    else
+      mv "wake_$name.log" "wake_$name.${step}p.log"
+    fi
+  done
+  fail "$name stopped on a time step too small at every step (see $dir/$name.*p.log)"
+}
+
+sweep sweep_low 0
+sweep sweep_high 1
 
 # ----------------------------------------------------------------------------
 # Figures
