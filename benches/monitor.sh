@@ -292,8 +292,32 @@ sweep_deck() {
       print ".endc"
       print ".end"
     }' "$delays" "$timing" >"$name.body" || fail "could not write $name"
-  { deck_head "monitor sweep, group $group"; cat "$name.body"; } >"$name.sp"
+  { deck_head "monitor sweep, group $group"; unbroken "$name.body"; } >"$name.sp"
   rm -f "$name.body"
+}
+
+# Every corner of a PWL source is a breakpoint, after which ngspice restarts
+# from a small step, and at ss_cold one of them stopped a 4 ps sweep on a
+# time step too small. The code and data sources of a sweep are therefore
+# written as behavioural sources of the same waveform, which set none. Their
+# first corner at 200 ps is also a corner of the supply ramp, so the steps up
+# to quiet_ps stay those of the wake run. pwl() runs on along its last
+# segment, so each ends on a flat point at 1 s.
+unbroken() {
+  awk '
+    $1 ~ /^V(sel|fine|edge|d[pn])/ && $4 ~ /^PWL\(/ {
+      text = $0; sub(/^[^(]*\(/, "", text); sub(/\)[ ]*$/, "", text)
+      n = split(text, point, " ")
+      line = "B" substr($1, 2) " " $2 " " $3 " V = pwl(time"
+      for (i = 1; i <= n; i++) {
+        value = point[i]
+        if (i % 2 && value ~ /p$/) value = sprintf("%.6g", substr(value, 1, length(value) - 1) * 1e-12)
+        line = line ", " value
+      }
+      print line ", 1, " point[n] ")"
+      next
+    }
+    { print }' "$1"
 }
 
 # ----------------------------------------------------------------------------
