@@ -7,8 +7,9 @@
 .include @INSTANCES@
 .include @START@
 * KLU takes gmin stepping through the whole FFE in about half the iterations
-* of the default solver, with the same point.
-.options num_threads=1 rshunt=1e10 klu
+* of the default solver, with the same point. keepopinfo keeps the AC
+* analysis's own operating point as plot op1, so the point is solved once.
+.options num_threads=1 rshunt=1e10 klu keepopinfo
 .param dvt_sigma=@SIGMA@
 .param upper_taps=@UPPER_TAPS@
 
@@ -78,7 +79,11 @@ Vtap_en0 tap_en0  0         {vdd}
 * gain is its output over its input at 100 MHz, where the coupling and the
 * line poles leave the gain flat.
 .control
-op
+ac lin 1 100meg 100meg
+let g1 = real((v(tap1_p) - v(tap1_n)) / (v(tap0_p) - v(tap0_n)))
+let g2 = real((v(tap2_p) - v(tap2_n)) / (v(tap1_p) - v(tap1_n)))
+let g3 = real((v(tap3_p) - v(tap3_n)) / (v(tap2_p) - v(tap2_n)))
+setplot op1
 print all > @NAME@.txt
 let cm = (v(sum_p) + v(sum_n)) / 2
 let loop = abs(@n.xsum.nloop1_p[ids] + @n.xsum.nloop2_p[ids] + @n.xsum.nloop3_p[ids] + @n.xsum.nloop4_p[ids])
@@ -91,11 +96,7 @@ let sh2 = v(xdl2.vsh)
 let sh3 = v(xdl3.vsh)
 echo common 0 $&cm1 $&cm2 $&cm3
 echo shunt 0 $&sh1 $&sh2 $&sh3
-ac lin 1 100meg 100meg
-let g1 = real((v(tap1_p) - v(tap1_n)) / (v(tap0_p) - v(tap0_n)))
-let g2 = real((v(tap2_p) - v(tap2_n)) / (v(tap1_p) - v(tap1_n)))
-let g3 = real((v(tap3_p) - v(tap3_n)) / (v(tap2_p) - v(tap2_n)))
-echo gain 0 $&g1 $&g2 $&g3
+echo gain 0 $&ac1.g1 $&ac1.g2 $&ac1.g3
 echo point complete
 .endc
 .end

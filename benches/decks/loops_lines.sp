@@ -6,8 +6,9 @@
 .include @CELLS@
 .include @INSTANCES@
 .include @START@
-* KLU costs less an iteration here than the default solver, with the same point.
-.options num_threads=1 rshunt=1e10 klu
+* KLU costs less an iteration here than the default solver, with the same
+* point. The point is solved once, by the AC analysis, and kept as plot op1.
+.options num_threads=1 rshunt=1e10 klu keepopinfo
 .param dvt_sigma=@SIGMA@
 
 * ----------------------------------------------------------------------------
@@ -47,7 +48,11 @@ Vtap_en1 tap_en1  0         {vdd}
 * The VTGA inputs draw no DC current and their gates load a line output
 * far above 100 MHz, so the lines are solved without them.
 .control
-op
+ac lin 1 100meg 100meg
+let g1 = real((v(tap1_p) - v(tap1_n)) / (v(tap0_p) - v(tap0_n)))
+let g2 = real((v(tap2_p) - v(tap2_n)) / (v(tap1_p) - v(tap1_n)))
+let g3 = real((v(tap3_p) - v(tap3_n)) / (v(tap2_p) - v(tap2_n)))
+setplot op1
 let cm1 = (v(tap1_p) + v(tap1_n)) / 2
 let cm2 = (v(tap2_p) + v(tap2_n)) / 2
 let cm3 = (v(tap3_p) + v(tap3_n)) / 2
@@ -56,11 +61,7 @@ let sh2 = v(xdl2.vsh)
 let sh3 = v(xdl3.vsh)
 echo common 63 $&cm1 $&cm2 $&cm3
 echo shunt 63 $&sh1 $&sh2 $&sh3
-ac lin 1 100meg 100meg
-let g1 = real((v(tap1_p) - v(tap1_n)) / (v(tap0_p) - v(tap0_n)))
-let g2 = real((v(tap2_p) - v(tap2_n)) / (v(tap1_p) - v(tap1_n)))
-let g3 = real((v(tap3_p) - v(tap3_n)) / (v(tap2_p) - v(tap2_n)))
-echo gain 63 $&g1 $&g2 $&g3
+echo gain 63 $&ac1.g1 $&ac1.g2 $&ac1.g3
 echo lines complete
 .endc
 .end

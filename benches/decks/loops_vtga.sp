@@ -44,12 +44,12 @@ Bw0      w0       0         V = {vdd} * (floor(v(code) + 0.01) - 2 * floor(v(cod
 * Newton from the previous code never converges, because the source nodes of
 * a cell whose tails turn off are left to leakage, and a direct attempt ahead
 * of gmin stepping costs some 100 iterations and a start that doubles the
-* stepping after it. So every point goes straight to gmin stepping.
+* stepping after it. So every point goes straight to gmin stepping, once,
+* inside the AC analysis.
 .options noopiter
 .control
 foreach code @CODES@
   alter vcode dc = $code
-  op
   ac lin 1 100meg 100meg
   let g = real(i(vout_p) - i(vout_n))
   echo weight @TAP@ $code $&g
