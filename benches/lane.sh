@@ -42,6 +42,17 @@ echo "channel_bulk_delay_ps = $bulk_ps" >&2
 # FFE bench: least-squares and grid codes on characterised taps
 # ----------------------------------------------------------------------------
 if [[ $mode == ffe ]]; then
+  # The eye rows are held at the slow corners, and the tt run serves the
+  # two-tap current row alone, so at tt with nominal wires the bench solves
+  # its two points at the middle spacing and stops.
+  wscale=$(awk -F= 'tolower($1) ~ /^\.param +wscale *$/ { print $2 + 0 }' "$SIGNOFF_HEADER" | tail -n 1)
+  if [[ ${SIGNOFF_CORNER:?} == tt && $wscale == 1 ]]; then
+    w=(0 0 0 0); dly=${spacings[1]}
+    reference_nodesets
+    current_ratio
+    exit 0
+  fi
+
   bash "$root/benches/sampling.sh" "$dir/sampling" >sampling.out || fail "sampling characterisation failed"
   sampling_ps=$(value sampling_instant_ps sampling.out)
   characterise_taps "${spacings[@]}"

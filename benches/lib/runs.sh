@@ -109,13 +109,14 @@ weight_points() {
 ffe_bits=160
 ffe_step_ps=4            # eye within 0.02 mV and 0.001 UI of a 2 ps run at tt
 
-# supply current of the FFE alone and the summing common mode in one mode
+# supply current of the FFE alone and the summing common mode in one mode;
+# the currents come from the AC analysis's own operating point, kept as op1
 ffe_operating_point() {
   local name=$1
   {
     echo "ffe operating point, $name"
     deck_includes
-    echo ".options rshunt=1e10"
+    echo ".options rshunt=1e10 keepopinfo"
     echo "Vdd vdd 0 {vdd}"
     echo "Vffe vffe 0 {vdd}"
     echo "Vbsup vbsup 0 {vdd}"
@@ -132,7 +133,7 @@ ffe_operating_point() {
     echo "ac lin 1 100meg 100meg"
     echo "let g = real((v(sum_p) - v(sum_n)) / (v(pad_p) - v(pad_n)))"
     echo "echo cursor_gain \$&g"
-    echo "op"
+    echo "setplot op1"
     echo "let i_ffe = -i(vffe) - i(vbsup)"
     echo "let cm = (v(sum_p) + v(sum_n)) / 2"
     echo "echo ffe_current \$&i_ffe"
@@ -166,7 +167,11 @@ run_ffe() {
   run_spice ffe.sp
   measure_eye ffe.raw "v(sum_p)" "v(sum_n)" ffe.bits eye
   cat eye.out
+  current_ratio
+}
 
+# four-tap and two-tap points with the cursor alone, at the present dly
+current_ratio() {
   local saved=("${w[@]}")
   w=(15 0 0 0)
   ffe_operating_point four >/dev/null
