@@ -201,6 +201,7 @@ run_lane() {
     echo "whole lane, PRBS7 over the long channel"
     deck_includes
     supplies
+    echo ".options klu"      # same bits, eye and energy at tt as the default solver, about a quarter less CPU
     transmitter "$(pwl lane.bits 1)" "$(pwl lane.bits -1)"
     code_sources
     bench_clock clk_d0 "$clock_ps"
