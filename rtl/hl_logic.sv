@@ -17,7 +17,8 @@ module hl_logic #(
     parameter int LMS_BLOCKS      = 128,
     parameter int TOGGLE_BLOCKS   = 16,
     parameter int RAISE_BLOCKS    = 8,
-    parameter int POLISH_PASSES   = 2,
+    parameter int CLIMB_PASSES    = 8,
+    parameter int COUNT_CYCLES    = 256,
     parameter int EYE_CYCLES      = 64,
     parameter int RECENTRE_CYCLES = 16,
     parameter int SCAN_CYCLES     = 512,
@@ -84,8 +85,11 @@ module hl_logic #(
         $error("hl_logic: DATA_LEVELS is 1 to 3, and the level sums hold 13 bits");
     end
     if (LMS_BLOCKS > 255 || TOGGLE_BLOCKS > LMS_BLOCKS || (TOGGLE_BLOCKS & (TOGGLE_BLOCKS - 1)) != 0 ||
-        RAISE_BLOCKS < 1 || RAISE_BLOCKS > 8 || POLISH_PASSES < 1 || POLISH_PASSES > 4) begin : check_blocks
-        $error("hl_logic: LMS_BLOCKS is at most 255, TOGGLE_BLOCKS a power of 2 below it, RAISE_BLOCKS 1 to 8, POLISH_PASSES 1 to 4");
+        RAISE_BLOCKS < 1 || RAISE_BLOCKS > 8 || CLIMB_PASSES < 1 || CLIMB_PASSES > 16) begin : check_blocks
+        $error("hl_logic: LMS_BLOCKS is at most 255, TOGGLE_BLOCKS a power of 2 below it, RAISE_BLOCKS 1 to 8, CLIMB_PASSES 1 to 16");
+    end
+    if (COUNT_CYCLES * 2 > 4095) begin : check_count
+        $error("hl_logic: COUNT_CYCLES overflows the error counters");
     end
     if (MATCH_CYCLES * 2 * 2 > 8191) begin : check_match
         $error("hl_logic: MATCH_CYCLES overflows the correlators");
@@ -242,7 +246,8 @@ module hl_logic #(
         .LMS_BLOCKS      (LMS_BLOCKS),
         .TOGGLE_BLOCKS   (TOGGLE_BLOCKS),
         .RAISE_BLOCKS    (RAISE_BLOCKS),
-        .POLISH_PASSES   (POLISH_PASSES),
+        .CLIMB_PASSES    (CLIMB_PASSES),
+        .COUNT_CYCLES    (COUNT_CYCLES),
         .EYE_CYCLES      (EYE_CYCLES),
         .RECENTRE_CYCLES (RECENTRE_CYCLES),
         .SCAN_CYCLES     (SCAN_CYCLES),

@@ -16,7 +16,8 @@ module hl_sequencer #(
     parameter int LMS_BLOCKS      = 128,
     parameter int TOGGLE_BLOCKS   = 16,
     parameter int RAISE_BLOCKS    = 8,
-    parameter int POLISH_PASSES   = 2,
+    parameter int CLIMB_PASSES    = 8,
+    parameter int COUNT_CYCLES    = 256,
     parameter int EYE_CYCLES      = 64,
     parameter int RECENTRE_CYCLES = 16,
     parameter int SCAN_CYCLES     = 512,
@@ -142,6 +143,7 @@ module hl_sequencer #(
     localparam logic [1:0] SUB_NONE   = 2'd0;
     localparam logic [1:0] SUB_ALIGN  = 2'd1;
     localparam logic [1:0] SUB_BOUNDS = 2'd2;
+    localparam logic [1:0] SUB_COUNT  = 2'd3;
 
     localparam logic [1:0] FILTER_ALL  = 2'd0;
     localparam logic [1:0] FILTER_ONE  = 2'd1;
@@ -156,6 +158,7 @@ module hl_sequencer #(
     localparam logic [9:0] N_PULSE    = 10'(PULSE_CYCLES);
     localparam logic [9:0] N_BLOCK    = 10'(BLOCK_CYCLES);
     localparam logic [9:0] N_EYE      = 10'(EYE_CYCLES);
+    localparam logic [9:0] N_COUNT    = 10'(COUNT_CYCLES);
     localparam logic [9:0] N_RECENTRE = 10'(RECENTRE_CYCLES);
     localparam logic [9:0] N_SCAN     = 10'(SCAN_CYCLES);
 
@@ -170,7 +173,8 @@ module hl_sequencer #(
     localparam logic [2:0]  RAISE_LAST   = 3'(RAISE_BLOCKS - 1);
     localparam logic [2:0]  LIMIT_HITS   = 3'd2;
     localparam logic [2:0]  RAISE_QUICK  = 3'((RAISE_BLOCKS + 3) / 4 - 1);
-    localparam logic [1:0]  LAST_PASS    = 2'(POLISH_PASSES - 1);
+    localparam logic [3:0]  LAST_PASS    = 4'(CLIMB_PASSES - 1);
+    localparam logic [4:0]  LAST_MOVE    = 5'd19;
     localparam int          WINDOW_SHIFT = $clog2(TOGGLE_BLOCKS);
     localparam logic signed [9:0] WINDOW_HALF = 10'(TOGGLE_BLOCKS / 2);
     localparam logic signed [6:0] FLOOR  = 7'(DLEV_FLOOR);
@@ -184,6 +188,7 @@ module hl_sequencer #(
     localparam int M_PULSE    = PULSE_CYCLES + SETTLE / 2 + 4;
     localparam int M_BLOCK    = BLOCK_CYCLES + SETTLE + 18;
     localparam int M_EYE      = EYE_CYCLES + SETTLE + 4;
+    localparam int M_COUNT    = 2 * (COUNT_CYCLES + SETTLE + 4);
     localparam int M_RECENTRE = RECENTRE_CYCLES + SETTLE + 4;
     localparam int M_SCAN     = SCAN_CYCLES + SETTLE + 4;
     localparam int M_ALIGN    = 2 * (ALIGN_CYCLES + SETTLE + 14);
@@ -197,7 +202,8 @@ module hl_sequencer #(
     localparam logic [23:0] T_DATA_INSTANT = 24'(2 * 32 * (M_ALIGN + 2 * DATA_LEVELS * M_LEVEL + 6) + 512);
     localparam logic [23:0] T_PULSE_PROJ   = 24'(2 * (M_ALIGN + 4 * 63 * (M_PULSE + 1)) + 256);
     localparam logic [23:0] T_LMS          = 24'(2 * LMS_BLOCKS * M_BLOCK + 256);
-    localparam logic [23:0] T_RESOLVE      = 24'(2 * (1 + 6 * POLISH_PASSES) * (M_BOUNDS + 4) + 256);
+    localparam logic [23:0] T_RESOLVE      = 24'(2 * (7 * (M_BOUNDS + 4) +
+                                                     CLIMB_PASSES * (M_BOUNDS + 40 * (M_COUNT + 4))) + 256);
     localparam logic [23:0] T_EYESCAN      = 24'(2 * 32 * (M_ALIGN + M_BOUNDS + 4) + 512);
     localparam logic [23:0] T_RECENTRE     = 24'(2 * (3 * 64 * (M_RECENTRE + 2) + M_ALIGN + M_BOUNDS + 4) + 256);
     localparam logic [23:0] T_HOST_SCAN    = 24'(2 * (M_ALIGN + M_SCAN) + 256);
@@ -361,8 +367,15 @@ module hl_sequencer #(
     logic [11:0]       err_a;
     logic [11:0]       count_a;
     logic [3:0][9:0]   window_sum;
-    logic [1:0]        pass;
+    logic [3:0]        pass;
     logic              changed;
+    logic [4:0]        move;
+    logic [3:0][5:0]   weight_saved;
+    logic signed [6:0] level_hi;
+    logic signed [6:0] level_lo;
+    logic [11:0]       count_hi;
+    logic [12:0]       count_now;
+    logic [12:0]       count_best;
     logic signed [7:0] open_a;
     logic [5:0]        final_code;
 
@@ -441,6 +454,13 @@ module hl_sequencer #(
     logic signed [7:0] search_code;
     logic              search_fits;
     logic signed [8:0] map_shift;
+    logic              move_up_valid;
+    logic              move_down_valid;
+    logic [1:0]        move_up;
+    logic [1:0]        move_down;
+    logic [3:0]        move_pair;
+    logic signed [7:0] climb_half;
+    logic              move_fits;
 
     assign pulse_flat       = pulse;
     assign pinned_negative  = $signed(weight[pinned]) < 0;
@@ -511,6 +531,20 @@ module hl_sequencer #(
                 pin_next_valid = 1'b1;
                 pin_next       = 2'(k);
             end
+    end
+
+    // Climb moves: one tap up, one tap down, then one tap up and another down
+    assign move_pair  = 4'(move - 5'd8);
+    assign climb_half = (open_now + 8'sd3) >>> 1;
+
+    always_comb begin
+        move_up_valid   = move < 5'd4 || move >= 5'd8;
+        move_down_valid = move >= 5'd4;
+        move_up         = (move < 5'd4) ? move[1:0] : 2'(move_pair / 4'd3);
+        move_down       = (move < 5'd8) ? move[1:0] : 2'(move_pair % 4'd3);
+        if (move >= 5'd8 && move_down >= move_up) move_down = move_down + 2'd1;
+        move_fits = (!move_up_valid || (tap_en_r[move_up] && $signed(weight[move_up]) < 6'sd15)) &&
+                    (!move_down_valid || (tap_en_r[move_down] && $signed(weight[move_down]) > -6'sd15));
     end
 
     // The difference of the two error rates moves the monitor zero
@@ -713,8 +747,15 @@ module hl_sequencer #(
             err_a               <= 12'd0;
             count_a             <= 12'd0;
             window_sum          <= '0;
-            pass                <= 2'd0;
+            pass                <= 4'd0;
             changed             <= 1'b0;
+            move                <= 5'd0;
+            weight_saved        <= '0;
+            level_hi            <= 7'sd0;
+            level_lo            <= 7'sd0;
+            count_hi            <= 12'd0;
+            count_now           <= 13'd0;
+            count_best          <= 13'd0;
             open_a              <= 8'sd0;
             final_code          <= 6'd0;
             train_iter          <= 16'd0;
@@ -869,6 +910,27 @@ module hl_sequencer #(
                             sub_bit  <= sub_bit - 3'd1;
                             sub_step <= 3'd3;
                         end
+                    end
+                endcase
+            end else if (sub == SUB_COUNT) begin
+                // ------------------------------------------------------------
+                // Samples on the wrong side of the two climb levels
+                // ------------------------------------------------------------
+                case (sub_step)
+                    3'd0: begin
+                        thr_r <= level_hi;
+                        measure(N_COUNT, FILTER_ALL, 1'b0, 1'b0);
+                        sub_step <= 3'd1;
+                    end
+                    3'd1: begin
+                        count_hi <= err1;
+                        thr_r    <= level_lo;
+                        measure(N_COUNT, FILTER_ALL, 1'b0, 1'b0);
+                        sub_step <= 3'd2;
+                    end
+                    default: begin
+                        count_now <= {1'b0, count_hi} + {1'b0, err0};
+                        sub       <= SUB_NONE;
                     end
                 endcase
             end else begin
@@ -1586,18 +1648,33 @@ module hl_sequencer #(
                     // Final codes by the opening at the data instant (R18)
                     // --------------------------------------------------------
                     // Every free tap first takes its mean over the last blocks.
-                    // Then each free tap moves one code either way while that
-                    // widens the opening at the data instant, which settles a
-                    // toggling tap on the better of its two codes. LMS alone
-                    // minimises the mean error, and its widest eye was seen to
-                    // sit 10 to 20 ps off the instant it was trained at.
+                    // At a trial spacing each tap then moves one code either
+                    // way while that widens the opening at the data instant,
+                    // which settles a toggling tap on the better of its two
+                    // codes. LMS alone minimises the mean error, and its widest
+                    // eye was seen to sit 10 to 20 ps off the instant it was
+                    // trained at.
+                    //
+                    // The final spacing climbs instead (R27). One tap code moves
+                    // the opening by less than a threshold code, so the climb
+                    // counts the samples on the wrong side of two levels and
+                    // keeps a move while the count falls. The levels sit about
+                    // a code outside the measured boundaries but equally far
+                    // from the monitor zero. Levels at the boundaries themselves
+                    // let the climb trade one side of the eye for the other,
+                    // which moved the monitor zero taken from the eye map by
+                    // more than a code. Pairs of taps also move in opposite
+                    // directions, because neighbouring taps at a short spacing
+                    // carry nearly the same pulse and one tap alone stalls. Each
+                    // pass measures the boundaries and the reference count
+                    // again, so that one lucky count does not hold the climb.
                     S_RESOLVE: begin
                         case (step)
                             5'd0: begin
                                 for (int k = 0; k < 4; k++)
                                     if (trainable[k]) weight[k] <= window_mean(window_sum[k]);
                                 tap     <= 2'd0;
-                                pass    <= 2'd0;
+                                pass    <= 4'd0;
                                 changed <= 1'b0;
                                 go_to(data_pos);
                                 call(SUB_ALIGN, 5'd7);
@@ -1605,7 +1682,7 @@ module hl_sequencer #(
                             5'd7: call(SUB_BOUNDS, 5'd1);
                             5'd1: begin
                                 open_a <= open_now;
-                                step   <= 5'd2;
+                                step   <= final_pass ? 5'd8 : 5'd2;
                             end
                             5'd2: begin
                                 final_code <= weight[tap];
@@ -1618,9 +1695,8 @@ module hl_sequencer #(
                             end
                             5'd3: begin
                                 if (open_now > open_a) begin
-                                    open_a  <= open_now;
-                                    changed <= 1'b1;
-                                    step    <= 5'd6;
+                                    open_a <= open_now;
+                                    step   <= 5'd6;
                                 end else begin
                                     weight[tap] <= final_code;
                                     step        <= 5'd4;
@@ -1635,21 +1711,55 @@ module hl_sequencer #(
                                 end
                             end
                             5'd5: begin
-                                if (open_now > open_a) begin
-                                    open_a  <= open_now;
-                                    changed <= 1'b1;
-                                end else begin
-                                    weight[tap] <= final_code;
-                                end
+                                if (open_now > open_a) open_a <= open_now;
+                                else                   weight[tap] <= final_code;
                                 step <= 5'd6;
                             end
-                            default: begin
+                            5'd6: begin
                                 tap  <= tap + 2'd1;
                                 step <= 5'd2;
-                                if (tap == 2'd3) begin
-                                    pass    <= pass + 2'd1;
-                                    changed <= 1'b0;
-                                    if (!changed || pass == (final_pass ? LAST_PASS : 2'd0)) enter(S_EYESCAN);
+                                if (tap == 2'd3) enter(S_EYESCAN);
+                            end
+
+                            // Climb of the final spacing
+                            5'd8: begin
+                                level_hi <= clamp31(wide(zero) + climb_half);
+                                level_lo <= clamp31(wide(zero) - climb_half);
+                                call(SUB_COUNT, 5'd9);
+                            end
+                            5'd9: begin
+                                count_best <= count_now;
+                                move       <= 5'd0;
+                                changed    <= 1'b0;
+                                step       <= 5'd10;
+                            end
+                            5'd10: begin
+                                if (move_fits) begin
+                                    weight_saved <= weight;
+                                    if (move_up_valid)   weight[move_up]   <= weight[move_up] + 6'd1;
+                                    if (move_down_valid) weight[move_down] <= weight[move_down] - 6'd1;
+                                    call(SUB_COUNT, 5'd11);
+                                end else begin
+                                    step <= 5'd12;
+                                end
+                            end
+                            5'd11: begin
+                                if (count_now < count_best) begin
+                                    count_best <= count_now;
+                                    changed    <= 1'b1;
+                                    step       <= 5'd10;
+                                end else begin
+                                    weight <= weight_saved;
+                                    step   <= 5'd12;
+                                end
+                            end
+                            default: begin
+                                move <= move + 5'd1;
+                                step <= 5'd10;
+                                if (move == LAST_MOVE) begin
+                                    pass <= pass + 4'd1;
+                                    if (!changed || pass == LAST_PASS) enter(S_EYESCAN);
+                                    else                               call(SUB_BOUNDS, 5'd8);
                                 end
                             end
                         endcase

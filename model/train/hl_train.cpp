@@ -165,6 +165,17 @@ void print_status(const std::string& prefix, const TrainOutcome& outcome) {
     figure(prefix + "_state", outcome.status & 0x1fu, "%.0f");
 }
 
+// Opening and flag of each trial spacing of the last search
+void print_spacing_results(TrainBench& bench, const std::vector<int>& spacings) {
+    for (std::size_t i = 0; i < spacings.size() && i < 6; ++i) {
+        const unsigned result = bench.read(reg::spacing_result + static_cast<int>(i));
+        const std::string suffix = "_dly" + std::to_string(spacings[i]);
+        figure("trial_open_codes" + suffix, static_cast<signed char>(result & 0xffu), "%.0f");
+        figure("trial_open_positions" + suffix, result >> 8 & 0x3fu, "%.0f");
+        figure("trial_dlev_flag" + suffix, result >> 14 & 1u, "%.0f");
+    }
+}
+
 int signed_byte(unsigned value) { return static_cast<int>(static_cast<signed char>(value & 0xffu)); }
 
 TapResponse scaled(TapResponse pulse, double factor) {
@@ -233,6 +244,7 @@ int run(const Arguments& arguments) {
     // left, so a failed start-up shows as errors in the long run.
     const TrainOutcome first = bench.train(used_taps == 2, limit);
     print_status("training", first);
+    print_spacing_results(bench, c.params.spacings);
     bool normal_end = first.done;
     const long steps = normal_end ? arguments.integer("--cdr-steps", 1) : 0;
     if (normal_end && steps < 1) throw UsageError("--cdr-steps must be 1 or more");

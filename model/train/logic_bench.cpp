@@ -506,8 +506,8 @@ Verdict ffe_offset(const Corner& corner) {
     const double level_mv = 1e3 * session.lane().static_level() + session.lane().slicer_offsets_mv()[2];
     const double true_zero = level_mv / p.thr_lsb_mv;
     return {std::abs(zero - true_zero) <= 1.0,
-            text("%s, done with no flag, monitor zero code %d against a true zero of %.2f codes", scene.c_str(), zero,
-                 true_zero)};
+            text("%s, done with no flag, %s, monitor zero code %d against a true zero of %.2f codes", scene.c_str(),
+                 session.codes_text().c_str(), zero, true_zero)};
 }
 
 // ----------------------------------------------------------------------------

@@ -33,6 +33,7 @@ constexpr int spacing_a     = 0x1c;
 constexpr int spacing_b     = 0x1d;
 constexpr int spacing_c     = 0x1e;
 constexpr int spacing_count = 0x1f;
+constexpr int spacing_result = 0x20;
 constexpr int fine_lo       = 0x26;
 constexpr int fine_hi       = 0x27;
 }  // namespace reg
