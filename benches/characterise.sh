@@ -18,6 +18,7 @@ rm -f cpu.txt
 
 timed sampling  sampling_instant
 timed reference reference_point
+timed inputs    slicer_inputs
 timed blocks    block_points
 timed sofs      sofs_points
 timed taps      tap_responses

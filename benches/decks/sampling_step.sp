@@ -46,7 +46,9 @@ xslicer  in_p in_n clk0 cal ofs5 ofs4 ofs3 ofs2 ofs1 ofs0 q qb vdd 0 slicer
 * ----------------------------------------------------------------------------
 * Measurements
 * ----------------------------------------------------------------------------
-.tran 0.5p @STOP@p
+* A 1 ps step moves the instant by 0.24 ps from a 0.5 ps step at tt, about
+* one halving of the bisection, at half the CPU time.
+.tran 1p @STOP@p
 .meas tran t_clock  when v(clk_in)=@HALF@ rise=3
 .meas tran t_clk0   when v(clk0)=@HALF@ rise=3
 .meas tran t_zero   when v(in_p)=v(in_n) rise=1

@@ -20,15 +20,17 @@ Vdd      vdd   0 {vdd}
 Vclock   clock_source 0 pulse(0 {vdd} 30p 20p 20p 60p 160p)
 
 * ----------------------------------------------------------------------------
-* Inputs through the summing-node model
+* Inputs through the summing node
 * ----------------------------------------------------------------------------
+* Resistance and capacitance per side come from the FFE's reference point at
+* this corner, the capacitance less the slicer's own input.
 .subckt summing_input in_p in_n d=0
 Vdrive_p  drive_p 0 {cm + d / 2}
 Vdrive_n  drive_n 0 {cm - d / 2}
-Rsum_p    drive_p in_p {334*rscale}
-Rsum_n    drive_n in_n {334*rscale}
-Csum_p    in_p    0    {15f*cscale}
-Csum_n    in_n    0    {15f*cscale}
+Rsum_p    drive_p in_p @RSUM@
+Rsum_n    drive_n in_n @RSUM@
+Csum_p    in_p    0    @CSUM@
+Csum_n    in_n    0    @CSUM@
 .ends summing_input
 
 .subckt clock_path clk_in clk vdd
@@ -66,7 +68,7 @@ xthr_high   in_p6 in_n6 clk6   0   vdd vdd vdd vdd vdd q6 qb6 vdd 0 monitor_slic
 * A 5 ps step stops with 'timestep too small' during the decision.
 .control
 @OPERATING_POINT@
-tran 1p 356p 0 2p
+tran 1p 356p 0 3p
 meas tran q1 find v(q1) at=355p
 meas tran q2 find v(q2) at=355p
 meas tran q3 find v(q3) at=355p

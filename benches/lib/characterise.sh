@@ -8,7 +8,7 @@ ui_ps=80
 tx_start_ps=100
 tx_scale=0.25            # pad within ±40 mV a side, small signal in every tap
 record_ps=1200           # recorded span after the pulse
-max_step_ps=5            # within 0.48 % of the peak of a 2 ps run, tt and ff_cold
+max_step_ps=8            # within 0.44 % of the peak of a 5 ps run at tt, 0.06 % rms
 
 # Spacing codes shared by every corner, shortest first. Code 11 is under
 # 20 ps at ss_hot, code 61 is over 40 ps at ff_cold, and the codes between
@@ -19,14 +19,15 @@ spacings=(11 25 28 45 61)
 # fractions of the line amplitude, at one middle spacing. At ss_hot and full
 # amplitude the peak over its linear value moves by about 0.01 between dly 11
 # and 61, so one spacing serves all. Only the settled part of a run is used,
-# so its record stops 250 ps after the run.
+# so its record stops 150 ps after the run.
 large_spacing=28
 large_tx_scales=(0.5 0.75 1)
 large_run_bits=7
-large_after_ps=250
+large_after_ps=150
 
 bisection_steps=10       # 0.5 mV from the ±256 mV bracket
 bracket_mv=256
+admittance_ghz=1         # summing node as R and C, within 1.5 % to 10 GHz at ss_hot
 
 # ----------------------------------------------------------------------------
 # Bookkeeping
@@ -93,7 +94,25 @@ direct_fixture() {
   direct_transmitter "$source_p" "$source_n"
   code_sources
   ffe_instance
-  static_slicer_loads
+  slicer_loads
+}
+
+# Both data slicers and the monitor load the summing node as their input
+# admittance with the clock low, which is all that a static slicer shows: the
+# common-mode resistors to level_cm and the gate capacitance. Their transistors
+# were a fifth of the devices of every FFE run. The resistors meet at a node of
+# their own, as at level_cm, so they carry no common-mode current. The
+# reference point comes before the loads are known, and without them its
+# summing node moves by 0.001 mV at tt and ss_hot.
+slicer_loads() {
+  [[ -s summing.out ]] || return 0
+  local resistance capacitance
+  resistance=$(value load_kohm summing.out)
+  capacitance=$(value load_ff summing.out)
+  echo "Rload_p sum_p load_cm ${resistance}k"
+  echo "Rload_n sum_n load_cm ${resistance}k"
+  echo "Cload_p sum_p 0 ${capacitance}f"
+  echo "Cload_n sum_n 0 ${capacitance}f"
 }
 
 # ----------------------------------------------------------------------------
@@ -106,21 +125,75 @@ direct_fixture() {
 # point, and the block's voltages are patched into the node sets.
 reference_point() {
   w=(0 0 0 0); dly=0; sofs=0
+  rm -f summing.out
   {
     direct_fixture "reference operating point, direct transmitter" "dc 0" "dc 0"
+    echo "Isum_p 0 sum_p dc 0 ac 1"
+    echo "Isum_n 0 sum_n dc 0 ac 1 180"
     echo ".control"
     echo "op"
     echo "print all > reference.txt"
+    echo "ac lin 1 ${admittance_ghz}g ${admittance_ghz}g"
+    echo "let y = 2 / (v(sum_p) - v(sum_n))"
+    echo "let g = real(y)"
+    echo "let b = imag(y)"
+    echo "echo summing_admittance \$&g \$&b"
     echo "echo reference complete"
     echo ".endc"
     echo ".end"
   } >reference.sp
   simulate reference.sp "reference complete"
+  awk '$1 == "summing_admittance" && NF == 3 { found = 1 } END { exit !found }' reference.log \
+    || fail "no summing-node admittance in $PWD/reference.log"
   local net
   for net in sum_p sum_n xffe.ib_sum xffe.tap{0,1,2,3}_{p,n} xffe.ib_vtga{0,1,2,3}; do
     awk -v n="$net" '$1 == n && $2 == "=" { found = 1 } END { exit !found }' reference.txt \
       || fail "no $net in the reference operating point"
   done
+}
+
+# Input admittance of a data slicer and of the monitor, each alone with the
+# clock low at the summing-node common mode, per side of a differential drive.
+# The FFE's own admittance at the summing node comes from the reference point.
+slicer_inputs() {
+  local cm
+  cm=$(awk -v p="$(reference_value sum_p)" -v n="$(reference_value sum_n)" 'BEGIN { printf "%.5f", (p + n) / 2 }')
+  {
+    echo "slicer input admittance at the summing-node common mode"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".options num_threads=1 rshunt=1e10"
+    echo "Vdd   vdd  0 {vdd}"
+    echo "Vin_p in_p 0 dc $cm ac 1"
+    echo "Vin_n in_n 0 dc $cm ac 1 180"
+    echo "Vmon_p mon_p 0 dc $cm ac 1"
+    echo "Vmon_n mon_n 0 dc $cm ac 1 180"
+    echo "xslicer  in_p  in_n  0 0 0 0 0 0 0 0 q qb vdd 0 slicer"
+    echo "xmonitor mon_p mon_n 0 0 0 0 0 0 0 m mb vdd 0 monitor_slicer"
+    echo ".control"
+    echo "op"
+    echo "ac lin 1 ${admittance_ghz}g ${admittance_ghz}g"
+    echo "let g = real(-i(vin_p))"
+    echo "let b = imag(-i(vin_p))"
+    echo "let h = real(-i(vmon_p))"
+    echo "let m = imag(-i(vmon_p))"
+    echo "echo slicer_admittance \$&g \$&b \$&h \$&m"
+    echo "echo slicer inputs complete"
+    echo ".endc"
+    echo ".end"
+  } >slicer_inputs.sp
+  simulate slicer_inputs.sp "slicer inputs complete"
+  awk -v f="${admittance_ghz}e9" '
+    $1 == "summing_admittance" && NF == 3 { g = $2; b = $3 }
+    $1 == "slicer_admittance" && NF == 5 { sg = $2; sb = $3; mg = $4; mb = $5 }
+    END {
+      w = 2 * 3.14159265358979 * f
+      if (!(g > 0) || !(b > 0) || !(sg > 0) || !(sb > 0) || !(mg > 0) || !(mb > 0)) exit 1
+      printf "slicer_input_kohm = %.2f\nslicer_input_ff = %.3f\n", 1e-3 / sg, sb / w * 1e15
+      printf "monitor_input_kohm = %.2f\nmonitor_input_ff = %.3f\n", 1e-3 / mg, mb / w * 1e15
+      printf "load_kohm = %.3f\nload_ff = %.3f\n", 1e-3 / (2 * sg + mg), (2 * sb + mb) / w * 1e15
+      printf "summing_source_ohm = %.1f\nsumming_source_ff = %.2f\n", 1 / (g + sg + mg), (b + sb + mb) / w * 1e15
+    }' reference.log slicer_inputs.log >summing.out || fail "no summing-node admittance or slicer inputs (see $PWD/reference.log, $PWD/slicer_inputs.log)"
 }
 
 # voltage of one FFE net at the reference point
@@ -402,10 +475,10 @@ weight_table() {
 slicer_deck() {
   local name=$1 point=$2; shift 2
   awk -v header="$SIGNOFF_HEADER" -v netlist="$SIGNOFF_NETLIST" -v nodesets="$PWD/slicer_start.sp" -v cm="$cm" \
-      -v point="$point" -v inputs="$*" '
+      -v resistance="$source_ohm" -v capacitance="${source_ff}f" -v point="$point" -v inputs="$*" '
     BEGIN { split(inputs, d, " ") }
     { gsub(/@HEADER@/, header); gsub(/@NETLIST@/, netlist); gsub(/@NODESETS@/, nodesets); gsub(/@CM@/, cm)
-      gsub(/@OPERATING_POINT@/, point)
+      gsub(/@RSUM@/, resistance); gsub(/@CSUM@/, capacitance); gsub(/@OPERATING_POINT@/, point)
       for (i = 1; i <= 6; i++) gsub("@D" i "@", d[i] "m")
       print }' "$root/benches/decks/slicer_threshold.sp" >"$name.sp"
 }
@@ -420,9 +493,14 @@ slicer_decisions() {
     || fail "decisions missing in $PWD/$base.log"
 }
 
+# Each slicer is driven through the summing node's own resistance and
+# capacitance per side at the reference point, with the other two slicers on
+# it and without its own input, so its kickback settles as it does on the FFE.
 slicer_steps() {
-  local low=() high=() middle=() decisions=() point step i
+  local low=() high=() middle=() decisions=() point step i source_ohm source_ff
   cm=$(awk -v p="$(reference_value sum_p)" -v n="$(reference_value sum_n)" 'BEGIN { printf "%.5f", (p + n) / 2 }')
+  source_ohm=$(value summing_source_ohm summing.out)
+  source_ff=$(value summing_source_ff summing.out)
   : >slicer_start.sp
   for i in 0 1 2 3 4 5; do low[i]=-$bracket_mv; high[i]=$bracket_mv; done
   for (( step = 1; step <= bisection_steps; step++ )); do
@@ -471,7 +549,7 @@ params_file() {
     echo "tx_start_ps = $tx_start_ps"
     echo "tx_scale = $tx_scale"
     echo "sampling_instant_ps = $(value sampling_instant_ps sampling.out)"
-    cat slicers.out
+    cat slicers.out summing.out
     grep '^sofs_lsb_mv ' sofs.out
     echo "spacings = $(IFS=,; echo "${spacings[*]}")"
     echo "large_spacing = $large_spacing"

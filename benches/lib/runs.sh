@@ -97,6 +97,7 @@ weight_points() {
     source "$root/benches/lib/characterise.sh"
     cd taps/weights
     reference_point
+    slicer_inputs
     block_points
     weight_table
   )
