@@ -370,10 +370,15 @@ timeout_scale.
    d(n) = 1 taken against +dLev and of d(n) = 0 against -dLev. dLev starts low
    and rises until the first tap reaches full scale, that tap holds the scale,
    and dLev then follows the held tap's own projected update. After a fixed
-   number of blocks each tap takes its mean code and then the neighbour that
-   opens the eye wider at the data instant.
+   number of blocks each tap takes its mean code. At a trial spacing each tap
+   then takes the neighbour that opens the eye wider at the data instant.
 6. The eye is scanned at 32 positions by binary search on the threshold, and
    the spacing with the largest opening is trained again.
+   At this final spacing the codes climb instead of taking the neighbour. A
+   move of one tap, or of two taps in opposite directions, is kept while the
+   count of monitor samples beyond two levels falls. The levels sit half the
+   measured opening plus 1.5 codes above and below the monitor zero, and a
+   count takes 256 cycles, for at most 8 passes.
 7. sofs is walked against slicer 0 to errors on both sides and set to the
    midpoint, after a search for the nearest code without errors when the
    trained codes leave slicer 0 in errors. The delay lines' offsets reach the

@@ -428,8 +428,12 @@ covers it.
        moves the eye 0.5 to 2 mV, and its projections rest on about 1,000
        samples a tap.
      - serious
-     - None yet.
-     - model bench: ``trained_eye_ratio``, pending.
+     - The final spacing climbs on counts beyond two levels set equally
+       about the monitor zero, with single and paired tap moves and 256
+       cycles a count (design failures, section 10.13). The P accumulation,
+       LMS blocks and data-instant levels are unchanged.
+     - model bench: ``trained_eye_ratio`` at every corner; hl_train with
+       seeds 2 to 5 and a ±0.3 ps sampling shift, run outside CI.
    * - R28
      - Seventeen capacitor lines in each slicer netlist ran the name into the
        first node, so the wire loads on the level, step and leg-gate nets
