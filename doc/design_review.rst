@@ -341,9 +341,12 @@ covers it.
        took 93 minutes.
      - moderate
      - A replay of settled points was built and cost more, about 4 CPU
-       minutes a seed (design failures, section 8.9). The stepped bench runs
-       one seed at a time with the first four of its 32 seeds in the sign-off
-       run, and the whole sweep is ``make offset-sweep``.
+       minutes a seed (design failures, section 8.9). A second replay on a
+       Thevenin summing node costs about 1 CPU s a decision and 35 to 55 CPU
+       minutes for 32 seeds (section 8.17), still over the budget, and is
+       kept on a side branch. The stepped bench runs one seed at a time with
+       the first four of its 32 seeds in the sign-off run, and the whole
+       sweep is ``make offset-sweep``.
      - offset bench: ``cpu_seconds`` and ``seeds`` at every corner; the CPU
        table of datasheet section 7.9.
    * - R21
@@ -356,8 +359,10 @@ covers it.
        point are off by about 1 mV a trim code (design failures, section
        8.10), that the two data slicers kick each other by up to 2 mV
        (section 5.14), and that level_cm lags the common-mode step at
-       ss_cold beyond the SETTLE wait (section 5.15). No circuit fix is made
-       yet.
+       ss_cold beyond the SETTLE wait (section 5.15). The second replay's
+       dynamic run differed from it by 0.51 to 4.96 mV with level_cm nearly
+       still (section 8.17), so a further cause is open. No circuit fix is
+       made yet.
      - offset bench rows, pending; the replay's dynamic runs at ff_cold seed
        2 and ss_cold seed 4 (side branch).
    * - R21a
@@ -367,7 +372,9 @@ covers it.
      - moderate
      - Open. The loops bench solves the same point with gmin stepping
        started at once and KLU (design failures, sections 8.7 and 8.12). The
-       sign-off run's four seeds do not include seed 12.
+       sign-off run's four seeds do not include seed 12. The second replay's
+       DC walk from dly 0 reaches the weight-0 point but not the trained one
+       (section 8.19).
      - loops bench at ff_cold; ``make offset-sweep CORNER=ff_cold``.
    * - R22
      - The offset bench clocked the monitor slicer on clk0 every cycle, where
