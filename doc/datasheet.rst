@@ -458,10 +458,10 @@ data-clock phase and the monitor position that the logic left.
      - ff_cold
      - Limit
    * - Trained codes (dly; w0, w1, w2, w3)
-     - 11; 15, 13, -4, -15
-     - 11; 15, 13, -7, -14
-     - 11; 15, 15, -5, -15
-     - 11; 15, 14, -8, -13
+     - 11; 15, 15, -7, -15
+     - 11; 15, 15, -10, -15
+     - 11; 15, 15, -9, -14
+     - 25; 15, 15, -5, -15
      -
    * - Bit errors / bits counted
      - 0 / 136
@@ -470,16 +470,16 @@ data-clock phase and the monitor position that the logic left.
      - 0 / 136
      - 0 / 127 or more
    * - Eye height at the slicer input (mV)
-     - 59.5
-     - 46.4
-     - 61.6
-     - 58.9
+     - 63.5
+     - 50.8
+     - 67.5
+     - 63.6
      - 40 at ss
    * - Eye width (UI)
-     - 0.89
-     - 0.82
-     - 0.84
-     - 0.92
+     - 0.91
+     - 0.85
+     - 0.91
+     - 0.91
      - 0.30 at ss
    * - Energy (pJ/bit)
      - 0.43
@@ -488,37 +488,37 @@ data-clock phase and the monitor position that the logic left.
      - 0.47
      - 2.2 at tt
    * - Model error, height / width (%)
-     - 0.3 / 1.8
-     - 0.1 / 0.7
-     - 0.2 / 1.3
-     - 0.4 / 0.4
+     - 0.4 / 1.1
+     - 6.6 / 0.9
+     - 1.0 / 0.4
+     - 1.5 / 4.0
      - 20
    * - Eye centre to sampling instant (ps)
-     - 13.2
-     - 2.3
-     - 12.4
-     - 10.1
+     - 10.5
+     - 11.3
+     - -0.6
+     - 3.4
      -
    * - Longest run, first / last bit, transistors (mV)
-     - 42.2 / 52.9
-     - 36.3 / 44.5
-     - 37.5 / 59.1
-     - 40.6 / 44.3
+     - 42.4 / 49.4
+     - 36.2 / 41.4
+     - 47.8 / 55.8
+     - 47.9 / 52.4
      -
    * - Longest run, first / last bit, model (mV)
-     - 40.7 / 51.0
-     - 33.8 / 42.8
-     - 48.8 / 67.2
-     - 39.1 / 43.6
+     - 41.5 / 47.1
+     - 33.6 / 39.7
+     - 46.6 / 51.9
+     - 47.5 / 50.1
      -
 
 The energy counts the lane supply, the monitor clock path among it, and the
 bench bias current. The last two rows give the summing-node level at the first
 and last bit of the seven-bit run of ones, where the FFE's low-frequency
 response shows. With each tap path's compression in the model (section 6) the
-model ends the run 0.7 to 1.9 mV below the transistors at tt, ss_hot and
-ff_cold, but 8.1 mV above them at ss_cold, where the trained codes moved with
-the slicer wire loads repaired (design failures, sections 5.13 and 7.2).
+model ends the run 1.7 to 3.9 mV below the transistors at every corner. The
+figures are from the sign-off run of commit 15d09b9, on the codes of the climb
+at the final spacing (section 5.3, step 6).
 
 7.2 Training on the link model
 ------------------------------
@@ -543,41 +543,46 @@ The model bench trains the logic on the long channel with random offsets of
      - 0 / 1,000,096
      - 0 / 10\ :sup:`6`
    * - Trained codes (dly; w0, w1, w2, w3)
-     - 11; 14, 15, -1, -15
-     - 11; 14, 14, -10, -14
-     - 11; 14, 13, -1, -15
-     - 11; 14, 13, -1, -15
+     - 11; 15, 15, -7, -15
+     - 11; 15, 15, -9, -14
+     - 11; 15, 15, -7, -15
+     - 28; 15, 15, -14, -7
      -
    * - Trained eye over the best grid eye
-     - 0.693
-     - 0.868
-     - 0.714
-     - 0.671
-     - 0.8 (not met at tt, ss_cold and ff_cold)
+     - 1.000
+     - 0.989
+     - 0.990
+     - 0.936
+     - 0.8
    * - Best grid eye at the chosen spacing over the best at any spacing
      - 1.00
      - 1.00
      - 1.00
-     - 0.97
+     - 1.00
      - 0.9
    * - Horizontal margin at 1e-12 (UI, estimate)
-     - 0.455
-     - 0.346
-     - 0.495
-     - 0.433
+     - 0.643
+     - 0.531
+     - 0.682
+     - 0.645
      - 0.2 (stretch)
 
+The figures are from the sign-off run of commit 15d09b9. Before the climb at
+the final spacing (section 5.3, step 6) the trained-eye ratio was 0.671 to
+0.868 and moved from seed to seed and with sub-picosecond changes of the
+characterisation. With the climb, runs of hl_train outside CI with seeds 2 to 5
+gave 0.881 to 1.000 at ss_hot and 0.964 to 1.000 at ss_cold (design failures,
+section 10.13). The training still answers changes of 0.01 ps in its monitor
+table with other codes (section 9.9).
+
 The logic bench runs 14 cases at tt, and twelve pass. The long channel at the
-shortest spacing code (dly 11, 16.7 ps) trained alone ends with SPACING_FAIL,
-and the data-instant search follows moves of the data clock by -15, +10 and
-+20 ps with -6, +1 and +3 positions against -3, +2 and +4. Both stand in
-``signoff/pending``. With 70 mV on the input pair of tap 0 the training now
-ends with 0 errors in 100,448 bits, because the re-centring walks sofs at the
-trained codes. The case with an offset beyond the trim range raises CAL_FAIL,
-and the reset test in Icarus finds no unknown output. The trained-eye ratio
-moves from seed to seed by more than the code grid resolves: with the lane
-bench's settings at tt, seeds 2 and 3 gave 0.982 and 0.945 and seed 4 ended
-with SPACING_FAIL (design failures, section 7.2).
+shortest spacing code (dly 11, 16.7 ps) trained alone ends with SPACING_FAIL on
+a closed eye (w +11, +15, +13, -5), and the data-instant search follows moves
+of the data clock by -15, +10 and +20 ps with -1, 0 and 0 positions against -3,
++2 and +4. Both stand in ``signoff/pending``. With 70 mV on the input pair of
+tap 0 the training ends without errors, because the re-centring walks sofs at
+the trained codes. The case with an offset beyond the trim range raises
+CAL_FAIL, and the reset test in Icarus finds no unknown output.
 
 7.3 Blocks
 ----------
@@ -712,7 +717,7 @@ not with the wire loads. The same codes at both loads are not yet compared.
 The offset bench gives every device a threshold offset (delvtrand) drawn from a
 normal distribution of 15 mV sigma, with fixed seeds and the trained codes of
 the corner. The sign-off run takes seeds 1 to 4 of the 32, one at a time,
-because a seed costs 190 to 320 CPU s, and ``make offset-sweep`` runs all 32. The whole FFE with all three slicers gives the summing-node
+because a seed costs 130 to 245 CPU s, and ``make offset-sweep`` runs all 32. The whole FFE with all three slicers gives the summing-node
 operating point at weight 0 and at the trained codes. A transient of the bias,
 the summing load, both data slicers and the monitor then runs the logic's
 searches with one decision a step: both trims with cal asserted, sofs against
@@ -736,8 +741,8 @@ operating point, less the trained summing node without the ramp. A flip beyond
 the flip on the final codes plus the final trim times the nominal trim step,
 less the trained summing node at sofs 0.
 
-The table gives the four seeds of this release's sign-off run, at nominal and
-doubled wire loads.
+The table gives the four seeds of the sign-off run of commit 15d09b9, on the
+trained codes of the climb (section 7.2), at nominal and doubled wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -751,35 +756,35 @@ doubled wire loads.
      - ss_cold, wires doubled
      - Limit
    * - Worst residual offset of a data slicer (mV)
-     - 4.48 (seed 1)
-     - 3.05 (seed 4)
-     - 25.5 (seed 4)
-     - 20.0 (seed 2)
-     - 3.05 (seed 4)
-     - 17.2 (seed 4)
+     - 8.02 (seed 4)
+     - 3.45 (seed 2)
+     - 54.3 (seed 4)
+     - 29.8 (seed 2)
+     - 3.02 (seed 3)
+     - 8.20 (seed 3)
      - 8
    * - Worst untrimmed offset, estimate (mV)
-     - 173.0
-     - 181.8
-     - 192.7
-     - 188.3
-     - 185.3
-     - 194.1
+     - 217.1
+     - 175.4
+     - 233.4
+     - 196.2
+     - 177.4
+     - 234.4
      - reported
    * - Seeds with a search ending at ±31
      - 0
      - 0
-     - 0
+     - 1 (sofs at the trained codes)
      - 1 (sofs at the trained codes)
      - 0
-     - 0
+     - 1 (sofs at the trained codes)
      -
    * - Worst monitor zero (mV)
      - beyond 10
-     - 2.5
+     - 2.4
      - beyond 10
      - beyond 10
-     - 3.2
+     - 3.3
      - beyond 10
      -
    * - Nominal trim step (mV)
@@ -799,17 +804,21 @@ doubled wire loads.
      - 0
      -
    * - CPU time of the bench (s)
-     - 866
-     - 807
-     - 960
-     - 1290
-     - 761
-     - 883
+     - 593
+     - 541
+     - 656
+     - 971
+     - 571
+     - 621
      -
 
-Seed 4 at ss_cold repeats the bench artefact described below, and ff_cold seed
-3 ends its sofs search at the trained codes at code 31. Seed 12, whose
-whole-FFE point at ff_cold did not converge, is not among the four. The next
+Seed 4 at ss_cold repeats the bench artefact described below, and seed 3
+ends its sofs search at the trained codes at its limit at ss_cold and ff_cold,
+because the climb takes w0 and w1 to +15 and the delay lines' offsets reach
+the summing node through them (design failures, section 5.18). On the codes
+before the climb the same four seeds gave 4.48, 3.05, 25.5 and 20.0 mV, and
+3.05 and 17.2 mV with doubled wires. Seed 12, whose whole-FFE point at ff_cold
+did not converge, is not among the four. The next
 table gives the 32-seed figures of the previous release's sign-off run (commit
 89a867b), made with the same bench before the slicer wire-load repair (design
 failures, section 5.13), with three seeds at a time. A 32-seed sweep of this
@@ -895,7 +904,11 @@ codes, and the cause is not yet analysed.
 A replay of settled points was built to bring all 32 seeds within 10 CPU
 minutes a corner and to clock the monitor as in the lane, but it cost about 4
 CPU minutes a seed and is kept off the main line (design failures, section
-8.9). Its runs explain part of the misses. A slicer's first decisions after an
+8.9). A second replay, on a Thevenin summing node, cost 35 to 55 CPU minutes
+for 32 seeds, and its dynamic run differed from it by 0.51 to 4.96 mV
+(section 8.17), so it is kept off the main line too. On the codes before the
+climb it gave 8.72 mV at tt, 8.70 mV at ss_hot and 13.1 mV at ss_cold over 32
+seeds. Its runs explain part of the misses. A slicer's first decisions after an
 operating point are off by about 1 mV a trim code (section 8.10), the two data
 slicers kick each other's flips by up to 2 mV through the shared summing node
 (section 5.14), and at ss_cold seed 4 level_cm is still 41 mV from its settled
@@ -1097,13 +1110,12 @@ the sign-off run printed the same span (3.20 to 3.88 mV).
 7.9 Cost of the sign-off run
 ----------------------------
 
-The sign-off run of commit d07a63d took 2,811 s for ``make test`` on 8 cores
-(2,840 s with the package step of CI), against an aim of 30 minutes. signoff
-ran the benches side by side, one core each, for 2,448 s, and the three
-planted faults took 233 s after them. The table gives each bench's time per
+The sign-off run of commit 15d09b9 took 1,916 s for ``make test`` on 8 cores
+(1,920 s with the package step of CI), against an aim of 30 minutes. signoff
+ran the benches side by side, one core each, for 1,570 s, and the three
+planted faults took 234 s after them. The table gives each bench's time per
 corner-run in that run, from the start and end of its run folder, with eight
-runs sharing the eight cores. The characterisation inside the model, lane and
-logic benches took 299 to 357 CPU s of each of those runs.
+runs sharing the eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -1118,99 +1130,107 @@ logic benches took 299 to 357 CPU s of each of those runs.
      - Sum (min)
    * - delay
      - 4
-     - 140
-     - 157
-     - 161
-     - 141
+     - 109
+     - 121
+     - 122
+     - 110
      -
-     - 10.0
+     - 7.7
    * - vtga
      - 4
-     - 140
-     - 137
-     - 234
-     - 135
+     - 156
+     - 156
+     - 241
+     - 146
      -
-     - 10.8
+     - 11.7
    * - monitor
      - 4
-     - 426
-     - 408
-     - 432
-     - 439
+     - 130
+     - 120
+     - 126
+     - 156
      -
-     - 28.4
+     - 8.9
    * - ffe
      - 5
-     - 460
-     - 439
-     - 478
+     - 8
+     - 311
+     - 363
      -
-     - 407 / 488
-     - 37.9
+     - 337 / 365
+     - 23.1
    * - trim
      - 4
-     - 46
-     - 48
-     - 47
-     - 58
+     - 29
+     - 32
+     - 30
+     - 35
      -
-     - 3.3
+     - 2.1
    * - kickback
      - 4
-     - 267
-     - 293
-     - 287
-     - 327
+     - 183
+     - 183
+     - 175
+     - 211
      -
-     - 19.6
+     - 12.5
    * - offset (four seeds)
      - 6
-     - 871
-     - 812
-     - 967
-     - 1299
-     - 764 / 886
-     - 93.3
+     - 594
+     - 541
+     - 658
+     - 974
+     - 572 / 623
+     - 66.0
    * - loops
      - 4
-     - 275
-     - 224
-     - 388
-     - 416
+     - 126
+     - 104
+     - 158
+     - 150
      -
-     - 21.7
+     - 9.0
    * - model
      - 4
-     - 383
-     - 360
-     - 341
-     - 332
+     - 222
+     - 169
+     - 179
+     - 174
      -
-     - 23.6
+     - 12.4
    * - logic
      - 1
-     - 359
+     - 210
      -
      -
      -
      -
-     - 6.0
+     - 3.5
    * - lane
      - 4
-     - 923
-     - 872
-     - 918
-     - 969
+     - 657
+     - 636
+     - 653
+     - 669
      -
-     - 61.4
+     - 43.6
 
-The benches add up to 316 CPU minutes, so eight cores need about 40 minutes
-however they are packed. The offset bench alone is 93 minutes with four seeds,
-and its budget of 10 CPU minutes a corner-run is not met (design failures,
-section 8.9). A characterisation cut of about 40 % is built but kept off the
-main line (section 9.5). Each bench's time-out in ``signoff/hairline.toml`` is
-at least twice its time in this run.
+The benches add up to 200 CPU minutes, against 316 in the sign-off run of
+d07a63d, so eight cores need about 25 minutes. The cut came from the monitor
+sweeps at a 4 ps step without source breakpoints and the loops and FFE
+points solved once (design failures, sections 8.13 and 8.14), the FFE
+bench's tt run reduced to the two current points that its row holds there,
+the lane transient on the KLU solver (the same bits, eye and energy at tt,
+about a quarter less CPU), and the characterisation cut of section 9.5 of
+design failures. The nine characterisations inside the model, lane and logic
+benches took 143 to 193 CPU s each and 1,490 s in all, against 2,841 s in the
+sign-off run of d07a63d and 2,986 s in that of 77f20c5. The offset bench, at
+66 minutes with four seeds and 974 s at ff_cold, is still over its budget of
+10 CPU minutes a corner-run for 32 seeds (design failures, section 8.17), and
+the lane bench is the next largest. Each bench's time-out in
+``signoff/hairline.toml`` is at least twice its time in this run.
 
 7.10 Not yet measured
 ---------------------

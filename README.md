@@ -32,8 +32,8 @@ each corner, and the transistor lane then runs with the codes that it found.
 
 The table gives each row of the specification with the corners that it is
 held at, the span of its figure over those corners, and the worst corner. Every
-figure comes from the sign-off run of commit d07a63d (`make test` in a fresh
-clone, 2,811 s on 8 cores) and says whether it is from the schematic
+figure comes from the sign-off run of commit 15d09b9 (`make test` in a fresh
+clone, 1,916 s on 8 cores) and says whether it is from the schematic
 (transistors in ngspice) or the link model. The datasheet gives the figures at
 each corner (section 7), the cost of the run (section 7.9) and the crossings of
 the specification's ranges (section 8).
@@ -41,17 +41,17 @@ the specification's ranges (section 8).
 | row | limit | corners | span | worst | source | status |
 |---|---|---|---|---|---|---|
 | PRBS7 errors, whole lane on trained codes, long channel | 0, 127 bits or more | all four | 0 of 136 at each | | schematic, lane bench | met |
-| eye height at the data-slicer input | 40 mV | ss_hot, ss_cold | 46.4 to 61.6 mV | ss_hot | schematic, lane bench | met |
-| eye width at the data-slicer input | 0.30 UI | ss_hot, ss_cold | 0.82 to 0.84 UI | ss_hot | schematic, lane bench | met |
+| eye height at the data-slicer input | 40 mV | ss_hot, ss_cold | 50.8 to 67.5 mV | ss_hot | schematic, lane bench | met |
+| eye width at the data-slicer input | 0.30 UI | ss_hot, ss_cold | 0.85 to 0.91 UI | ss_hot | schematic, lane bench | met |
 | energy per bit, four taps, clock buffers and monitor path included | 2.2 pJ/bit (1.5 stretch) | tt | 0.43 pJ/bit | | schematic, lane bench | met |
-| model against transistors, eye height / width | 20 % | all four | 0.06 to 0.41 % / 0.43 to 1.83 % | ff_cold / tt | model and schematic, lane bench | met |
+| model against transistors, eye height / width | 20 % | all four | 0.44 to 6.55 % / 0.35 to 3.99 % | ss_hot / ff_cold | model and schematic, lane bench | met |
 | tap delay, shortest / longest | 20 ps / 40 ps | all four | 7.1 to 10.1 ps / 43.4 to 68.4 ps | ss_hot / ff_cold | schematic, delay bench | met |
 | tap weight, positive / negative | ±0.75 | all four | +0.95 to +0.99 / -0.95 to -0.99 | ss_cold | schematic, vtga bench | met |
 | weight steps against code, largest step error | 0 steps, 0.5 LSB (project row) | all four | 0, 0.03 to 0.10 LSB | ss_hot | schematic, vtga bench | met |
 | compression at ±300 mV | 1 dB | all four | 1.57 to 3.13 dB | ss_hot | schematic, vtga bench | out of reach, pending |
-| slicer offset after the trim sequence, seeds 1 to 4 of 32, 15 mV threshold mismatch | 8 mV | all four | 3.05 to 25.5 mV | ss_cold | schematic, offset bench | met at tt and ss_hot, not met, pending |
-| slicer offset after trim, wires doubled | 8 mV | ss_hot, ss_cold | 3.05 to 17.2 mV | ss_cold | schematic, offset bench | not met, pending |
-| slicer offset before trim (estimate) | reported | all four | 173.0 to 192.7 mV | | schematic, offset bench | reported |
+| slicer offset after the trim sequence, seeds 1 to 4 of 32, 15 mV threshold mismatch | 8 mV | all four | 3.45 to 54.3 mV | ss_cold | schematic, offset bench | met at ss_hot, not met, pending |
+| slicer offset after trim, wires doubled | 8 mV | ss_hot, ss_cold | 3.02 to 8.20 mV | ss_cold | schematic, offset bench | not met, pending |
+| slicer offset before trim (estimate) | reported | all four | 175.4 to 233.4 mV | | schematic, offset bench | reported |
 | monitor kickback into the data slicers, every phase code (project row) | 2 mV | all four | 0.30 to 0.53 mV | ff_cold | schematic, kickback bench | met |
 | data-slicer trim step (project rows) | 2.0 to 4.0 mV | all four | 3.20 to 3.88 mV | ss_cold / ff_cold | schematic, trim bench | met |
 | delay-line gain with mismatch, 32 seeds (project rows) | 0.9 to 1.05 | all four | 0.0001 to 15.6 | ss_cold | schematic, loops bench | not met, pending |
@@ -61,9 +61,9 @@ the specification's ranges (section 8).
 | two-tap FFE current over four-tap | 0.55 | tt | 0.47 | | schematic, ffe bench | met |
 | FFE eye with wires doubled, height / width | 40 mV / 0.30 UI | ss_hot, ss_cold | 45.2 to 65.7 mV / 0.85 to 0.86 UI | ss_hot | schematic, ffe bench | met |
 | PRBS7 errors after training, long channel | 0, 10^6 bits or more | all four | 0 of 1,000,096 at each | | logic on the model, model bench | met |
-| horizontal margin at 1e-12, 2 mV rms noise, 0.01 UI rms jitter (estimate) | 0.2 UI (stretch) | all four | 0.35 to 0.50 UI | ss_hot | model, model bench | met |
-| trained eye over the best eye on the code grid | 0.8 (project row) | all four | 0.671 to 0.868 | ff_cold | model, model bench | not met, pending |
-| best grid eye at the chosen spacing over the best at any spacing | 0.9 (project row) | all four | 0.969 to 1.000 | ff_cold | model, model bench | met |
+| horizontal margin at 1e-12, 2 mV rms noise, 0.01 UI rms jitter (estimate) | 0.2 UI (stretch) | all four | 0.53 to 0.68 UI | ss_hot | model, model bench | met |
+| trained eye over the best eye on the code grid | 0.8 (project row) | all four | 0.936 to 1.000 | ff_cold | model, model bench | met |
+| best grid eye at the chosen spacing over the best at any spacing | 0.9 (project row) | all four | 1.000 at each | | model, model bench | met |
 | logic bench failures | 0 | tt | 2 of 14 cases | | logic on the model, logic bench | not met, pending |
 | calibration failure flagged, reset unknowns | 1, 0 | tt | 1, 0 | | logic bench, Icarus | met |
 | two-tap run on the short channel, flow of the logic | | | not built | | | pending |
