@@ -82,7 +82,7 @@ Two commands cover normal use, from a fresh clone:
 
 CI (`.ci/run`) installs the packages that the build uses and runs `make test`.
 The sign-off run takes the offset bench's first four seeds; the whole 32-seed
-sweep costs 100 to 170 CPU minutes a corner and is run with
+sweep costs 70 to 130 CPU minutes a corner and is run with
 `make offset-sweep CORNER=tt` (each corner in turn). Datasheet section 7.5
 gives the figures of both and names their runs.
 
@@ -93,6 +93,9 @@ compiler, Eigen 3, Boost (header-only Boost.Test), Verilator 5 for the logic in
 the link model, Icarus Verilog for the logic's reset test and, through ngspice's d_cosim, the search steppers of the offset and kickback benches, Yosys with read_slang
 for its synthesis check, and the sign-off command `signoff`. The plot
 generators (`make plots`) run under Debian's Python with python3-matplotlib.
+The lane-eye, training and bathtub plots in `doc/plots` were made from the tt
+run folders of the sign-off run of commit 15d09b9 (`make plots` with
+`LANE_RUN` and `MODEL_RUN` set to them).
 `signoff` is the project's sign-off: only a last line of `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`, which lists every limit not yet met and every block, bench
