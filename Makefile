@@ -86,7 +86,7 @@ model-tt: model
 	signoff sim $(CONFIG) model --corner tt
 
 # The offset bench takes four of its 32 seeds in the sign-off run. The whole
-# sweep costs 100 to 170 CPU minutes a corner and is run here, one corner at a
+# sweep costs 70 to 130 CPU minutes a corner and is run here, one corner at a
 # time (make offset-sweep CORNER=ss_cold).
 CORNER ?= tt
 offset-sweep:

@@ -11,7 +11,7 @@ dir=${SIGNOFF_DIR:?}
 source "$root/benches/lib/bench.sh"
 source "$root/benches/lib/offset.sh"
 
-# Each seed costs 190 to 320 CPU s, so the sign-off run takes the first four of
+# Each seed costs 130 to 245 CPU s, so the sign-off run takes the first four of
 # the 32 fixed seeds, and make offset-sweep runs all of them.
 seeds=${OFFSET_SEEDS:-4}
 (( seeds >= 1 && seeds <= 32 )) || fail "OFFSET_SEEDS must be 1 to 32"
