@@ -157,7 +157,7 @@ reference_point() {
 # The FFE's own admittance at the summing node comes from the reference point.
 slicer_inputs() {
   local cm
-  cm=$(awk -v p="$(reference_value sum_p)" -v n="$(reference_value sum_n)" 'BEGIN { printf "%.5f", (p + n) / 2 }')
+  cm=$(reference_common_mode)
   {
     echo "slicer input admittance at the summing-node common mode"
     echo ".include $SIGNOFF_HEADER"
@@ -199,6 +199,11 @@ slicer_inputs() {
 # voltage of one FFE net at the reference point
 reference_value() {
   awk -v n="$1" '$1 == n && $2 == "=" { print $3 }' reference.txt
+}
+
+# summing-node common mode at the reference point
+reference_common_mode() {
+  awk -v p="$(reference_value sum_p)" -v n="$(reference_value sum_n)" 'BEGIN { printf "%.5f", (p + n) / 2 }'
 }
 
 block_deck() {
@@ -498,7 +503,7 @@ slicer_decisions() {
 # it and without its own input, so its kickback settles as it does on the FFE.
 slicer_steps() {
   local low=() high=() middle=() decisions=() point step i source_ohm source_ff
-  cm=$(awk -v p="$(reference_value sum_p)" -v n="$(reference_value sum_n)" 'BEGIN { printf "%.5f", (p + n) / 2 }')
+  cm=$(reference_common_mode)
   source_ohm=$(value summing_source_ohm summing.out)
   source_ff=$(value summing_source_ff summing.out)
   : >slicer_start.sp
