@@ -75,7 +75,7 @@ fi
 # ----------------------------------------------------------------------------
 # Characterisation and training by the logic on the link model
 # ----------------------------------------------------------------------------
-bash "$root/benches/characterise.sh" "$dir/char" >characterise.out || fail "characterisation failed (see $dir/characterise.out)"
+characterise_once "$dir/char" characterise.log
 sampling_ps=$(value sampling_instant_ps char/params.txt)
 
 # The model bench draws random offsets for the slicers and the summing node, so

@@ -17,8 +17,7 @@ cd "$dir"
 # ----------------------------------------------------------------------------
 # Characterisation
 # ----------------------------------------------------------------------------
-bash "$root/benches/characterise.sh" char >characterise.log 2>&1 ||
-  fail "characterisation failed (see $dir/characterise.log)"
+characterise_once char characterise.log
 
 # ----------------------------------------------------------------------------
 # Reset test

@@ -1,7 +1,7 @@
 # ============================================================================
 # bench.sh  shared deck writers for the FFE and lane benches
 # ============================================================================
-# Sourced by lane.sh. Decks are written and run in the current folder.
+# Sourced by the benches. Decks are written and run in the current folder.
 
 line_delay_ps=50         # T line left in the deck after the bulk delay is taken out
 tx_level=0.3             # per side, Thevenin: 1.2 Vppd behind 2 x 50 ohm
@@ -27,6 +27,38 @@ ngspice_library() {
   folder=$(dirname "$(dirname "$(readlink -f "$binary")")")/lib/ngspice
   [[ -f $folder/ivlng.so && -f $folder/libvvp.so ]] || fail "no ivlng.so and libvvp.so in $folder"
   echo "$folder"
+}
+
+# ----------------------------------------------------------------------------
+# Characterisation shared by the benches of one run
+# ----------------------------------------------------------------------------
+# The model, lane and logic benches characterise the same cells at a corner.
+# The first of them to start runs it under a lock in the run's spec folder,
+# and the others wait and copy its folder. The key covers the corner, the
+# header, the netlist below its title line, and every script, deck, circuit
+# and program that the characterisation reads.
+characterise_once() {
+  local out=$1 log=$2 store key
+  store=$(cd "${SIGNOFF_DIR:?}/../.." && pwd)/characterised
+  key=$({ echo "$SIGNOFF_CORNER $SIGNOFF_VDD"
+          cat "$SIGNOFF_HEADER"
+          tail -n +2 "$SIGNOFF_NETLIST"
+          cat "$root"/spice/*.sp "$root"/benches/characterise.sh "$root"/benches/sampling.sh \
+              "$root"/benches/lib/*.sh "$root"/benches/decks/*.sp "$root"/build/model/link/hl_link
+        } | sha256sum | cut -c 1-16)
+  mkdir -p "$store"
+  (
+    flock 9
+    if [[ ! -f $store/$key/done ]]; then
+      rm -rf "${store:?}/$key"
+      bash "$root/benches/characterise.sh" "$store/$key" >"$store/$key.log" 2>&1 || exit 1
+      echo "$SIGNOFF_DIR" >"$store/$key/done"
+    fi
+  ) 9>"$store/$key.lock" || { cp "$store/$key.log" "$log"; fail "characterisation failed (see $log)"; }
+  rm -rf "$out"
+  cp -r "$store/$key" "$out"
+  cp "$store/$key.log" "$log"
+  echo "characterisation from $(cat "$out/done")" >&2
 }
 
 value() {
