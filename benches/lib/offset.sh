@@ -26,10 +26,11 @@ ffe_instances() {
 # Mismatch netlist of one seed
 # ----------------------------------------------------------------------------
 # Standard normal draws (Box-Muller on the seeded awk generator) scale
-# dvt_sigma, which each deck states. Instances are drawn in a fixed order.
+# dvt_sigma, which each deck states. Instances are drawn in a fixed order;
+# extra_instances, where a caller sets it, is drawn after all the others.
 mismatch_netlist() {
   local seed=$1 out=$2
-  awk -v seed="$seed" -v instances="$(ffe_instances) $bench_instances" '
+  awk -v seed="$seed" -v instances="$(ffe_instances) $bench_instances ${extra_instances:-}" '
     BEGIN { srand(seed); count = split(instances, list, " ") }
     /^\.subckt/ { cell = $2; text = $0; sub(/^\.subckt +[^ ]+ +/, "", text); ports[cell] = text; lines[cell] = 0; next }
     /^\.ends/   { cell = ""; next }
@@ -59,147 +60,85 @@ mismatch_netlist() {
 }
 
 # ----------------------------------------------------------------------------
-# FFE at the top level
+# Dynamic run
 # ----------------------------------------------------------------------------
-# The FFE's own instances, each on its seeded cell, with an ammeter between
-# every VTGA output and the summing node.
-ffe_top() {
-  ffe_instance_lines | awk '
-    { emit($0) }
-    function emit(text,  field, n, i, out) {
-      n = split(text, field, " ")
-      for (i = 2; i < n; i++) if (field[i] == "vss") field[i] = "0"
-      if (field[n] == "vtga") {
-        printf "Vmeas_%s_p sum_p %s_p 0\n", field[1], field[1]
-        printf "Vmeas_%s_n sum_n %s_n 0\n", field[1], field[1]
-        field[4] = field[1] "_p"; field[5] = field[1] "_n"
-      }
-      out = field[1]
-      for (i = 2; i < n; i++) out = out " " field[i]
-      print out " " field[n] "_" field[1]
-    }'
-}
-
-# bias and summing load alone, as in ffe_top
-reduced_top() {
-  ffe_top | awk '$1 == "xbias" || $1 == "xsum"'
-}
-
-# ----------------------------------------------------------------------------
-# Deck parts
-# ----------------------------------------------------------------------------
-offset_header() {
-  local sigma=$1
-  echo ".include $SIGNOFF_HEADER"
-  echo ".include $dir/$netlist"
-  echo ".param dvt_sigma=$sigma"
-}
-
-# pads behind the off-chip coupling capacitors and a matched line, held at
-# zero differential
-quiet_pads() {
-  cat <<END
-Rlinep linep 0 50
-Rlinen linen 0 50
-Cacp   linep pad_p $coupling_cap
-Cacn   linen pad_n $coupling_cap
-END
-}
-
-# weight bits follow Vweights, code 0 at 0 V and the trained codes at vdd
-weight_sources() {
-  local k bits b
-  echo "Vweights weights 0 0"
-  for k in 0 1 2 3; do
-    bits=($(sign_magnitude "${w[k]}" 5))
-    for b in 0 1 2 3 4; do echo "Ew${k}_$(( 4 - b )) w${k}_$(( 4 - b )) 0 weights 0 ${bits[b]}"; done
+# Code bits that hold their start codes until step_ps and then take the
+# final codes over 10 ps, the weights with them, and a differential current
+# that steps to the low end of a ramp 40 ps after ramp_ps and rises to the
+# high end over the ramp's cycles. Codes are "ofs0 ofs1 sofs".
+dynamic_include() {
+  local start=($1) final=($2) even_ua=$3 odd_ua=$4 step_ps=$5 ramp_ps=$6 cycles=$7
+  local names=(ofse ofso sofs) index bit from to
+  for index in 0 1 2; do
+    from=($(sign_magnitude "${start[index]}" 6))
+    to=($(sign_magnitude "${final[index]}" 6))
+    for bit in 0 1 2 3 4 5; do
+      echo "V${names[index]}$(( 5 - bit )) ${names[index]}$(( 5 - bit )) 0 PWL(0 $(awk -v v="$SIGNOFF_VDD" -v a="${from[bit]}" -v b="${to[bit]}" -v s="$step_ps" \
+        'BEGIN { printf "%g %dp %g %dp %g", v * a, s, v * a, s + 10, v * b }'))"
+    done
   done
-  bus_sources dly $(unsigned_bits "$dly" 6)
-  tap_enable_sources
-}
-
-tap_enable_sources() {
-  bus_sources tap_en $(echo "$tap_en" | sed 's/./& /g')
-}
-
-bench_clocks() {
-  bench_clock clk_d0 "$clock_ps"
-  bench_clock clk_d180 "$(( clock_ps + ui_ps ))"
-}
-
-# static codes: ofse ofso sofs thr (signed), all 0 unless given
-trim_sources() {
-  local codes=(${1:-0 0 0 0}) names=(ofse ofso sofs thr) index
-  for index in 0 1 2 3; do bus_sources "${names[index]}" $(sign_magnitude "${codes[index]}" 6); done
   echo "Vcal cal 0 0"
+  echo "Vweights weights 0 PWL(0 0 ${step_ps}p 0 $(( step_ps + 10 ))p $SIGNOFF_VDD)"
+  awk -v e="$even_ua" -v o="$odd_ua" -v r="$ramp_ps" -v n="$cycles" 'BEGIN {
+      low = (e < o ? e : o) - 4; high = (e > o ? e : o) + 4
+      printf "Iinject sum_n sum_p PWL(0 0 %dp 0 %dp %ge-6 %dp %ge-6)\n", r, r + 40, low, r + n * 160, high
+      printf ".tran 1p %dp 0 4p\n", r + (n + 1) * 160 }'
 }
 
-# tap currents of the VTGAs, weight 0 or trained as v(trained) says
-tap_sources() {
-  awk -v vdd="$SIGNOFF_VDD" -v resistance="${extra_r:-0}" -v capacitance="${extra_c:-0}" '
-    { value[$1] = $2 }
-    END {
-      for (k = 1; k <= 2; k++) {
-        side = (k == 1) ? "p" : "n"
-        i0 = value["i_" side "_zero"]; i1 = value["i_" side "_trained"]
-        v0 = value["v_" side "_zero"]; v1 = value["v_" side "_trained"]
-        mix = sprintf("min(max(v(trained)/%s, 0), 1)", vdd)
-        current = sprintf("%.9e + %s*(%.9e)", i0, mix, i1 - i0)
-        if (resistance > 0)
-          current = current sprintf(" + (v(sum_%s) - %.9f - %s*(%.9f))/%g", side, v0, mix, v1 - v0, resistance)
-        printf "Btap_%s sum_%s 0 I = %s\n", side, side, current
-        if (capacitance > 0) printf "Ctap_%s sum_%s 0 %g\n", side, side, capacitance
-      }
-    }' "$1"
-}
-
-# ----------------------------------------------------------------------------
-# Decisions in a transient
-# ----------------------------------------------------------------------------
-# Rows "slicer time_ps vd_mv q" from a wrdata file of v(clk0), v(clk180),
-# the summing-node differential and the three slicer outputs. The instant is
-# the slicer clock's rising mid-supply crossing at the slicer, the
-# differential is read there, and the decision 100 ps later.
-decisions_of() {
-  awk -v h="$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" '
+# Summing node at the clk0 crossings of the last two settled cycles against
+# the replay's point at the final codes, and each data slicer's flip on the
+# ramp against the replay's flip, from the wrdata file of offset_dynamic.sp.
+dynamic_figures() {
+  local file=$1 ramp_ps=$2 cycles=$3 level_even=$4 level_odd=$5 residual_even=$6 residual_odd=$7
+  awk -v h="$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" -v r="$ramp_ps" -v n="$cycles" \
+      -v le="$level_even" -v lo="$level_odd" -v re="$residual_even" -v ro="$residual_odd" '
     NR == 1 { next }
-    { t = $1 * 1e12; n++; time[n] = t; vd[n] = $4 * 1e3; q[n, 1] = $5 > h; q[n, 2] = $6 > h; q[n, 3] = $7 > h
+    { t = $1 * 1e12; k++; time[k] = t; vd[k] = $4 * 1e3; qe[k] = $5 > h; qo[k] = $6 > h
+      for (i = 7; i <= 12; i++) level[k, i] = $i
       for (c = 1; c <= 2; c++) {
         v = $(1 + c)
-        if (n > 1 && last[c] < h && v >= h) {
+        if (k > 1 && last[c] < h && v >= h) {
           f = (h - last[c]) / (v - last[c])
-          cross[c, ++count[c]] = time[n - 1] + f * (t - time[n - 1])
-          at[c, count[c]] = vd[n - 1] + f * (vd[n] - vd[n - 1])
+          cross[c, ++count[c]] = time[k - 1] + f * (t - time[k - 1])
+          at[c, count[c]] = vd[k - 1] + f * (vd[k] - vd[k - 1])
         }
         last[c] = v
       }
     }
-    END {
-      split("even odd mon", name, " ")
-      for (s = 1; s <= 3; s++) {
-        c = (s == 2) ? 2 : 1
-        k = 1
-        for (i = 1; i <= count[c]; i++) {
-          target = cross[c, i] + 100
-          while (k < n && time[k] < target) k++
-          if (time[k] < target) break
-          printf "%s %.2f %.4f %d\n", name[s], cross[c, i], at[c, i], q[k, s]
-        }
+    function decision_after(c, i, which,  target, j) {
+      target = cross[c, i] + 100
+      for (j = 1; j < k && time[j] < target; j++) ;
+      return which == 1 ? qe[j] : qo[j]
+    }
+    function level_at(t, i,  j) { for (j = 1; j < k && time[j] < t; j++) ; return level[j, i] }
+    function flip(c, which, reference,  i, first, q, previous, found) {
+      found = ""
+      for (i = 1; i <= count[c]; i++) {
+        if (cross[c, i] < r + 160 || cross[c, i] > r + n * 160) continue
+        q = decision_after(c, i, which)
+        if (first == "") { first = q; previous = at[c, i]; continue }
+        if (q != first) { found = (previous + at[c, i]) / 2; break }
+        previous = at[c, i]
       }
-    }' "$1"
-}
-
-# mean differential at one slicer's instants in a window
-level_between() {
-  awk -v s="$2" -v a="$3" -v b="$4" '$1 == s && $2 >= a && $2 <= b { sum += $3; n++ }
-    END { if (!n) exit 1; printf "%.4f\n", sum / n }' "$1"
-}
-
-# differential where one slicer's decision first changes in a window,
-# "outside" when it never does
-flip_between() {
-  awk -v s="$2" -v a="$3" -v b="$4" '$1 == s && $2 >= a && $2 <= b {
-      if (n++ && $4 != last && !found) { printf "%.4f %d\n", (previous + $3) / 2, ($4 > last); found = 1 }
-      last = $4; previous = $3 }
-    END { if (!found) print "outside" }' "$1"
+      if (found == "") return "outside"
+      return found - reference
+    }
+    END {
+      for (i = 1; i <= count[1]; i++) if (cross[1, i] > r - 320 && cross[1, i] < r - 20) { sum += at[1, i]; m++ }
+      if (!m) { print "no settled cycles" > "/dev/stderr"; exit 1 }
+      node = sum / m - le
+      fe = flip(1, 1, le + re); fo = flip(2, 2, lo + ro)
+      printf "dynamic_node_difference_mv = %.3f\n", node
+      printf "dynamic_even_flip_difference_mv = %s\n", fe == "outside" ? "outside" : sprintf("%.3f", fe)
+      printf "dynamic_odd_flip_difference_mv = %s\n", fo == "outside" ? "outside" : sprintf("%.3f", fo)
+      worst = node < 0 ? -node : node
+      if (fe == "outside" || fo == "outside") worst = 999
+      else { if (fe * fe > worst * worst) worst = fe < 0 ? -fe : fe; if (fo * fo > worst * worst) worst = fo < 0 ? -fo : fo }
+      printf "dynamic_difference_mv = %.3f\n", worst
+      split("level_a level_b level_cm", name, " ")
+      for (i = 7; i <= 9; i++) {
+        printf "even_%s_start_mv = %.3f\n", name[i - 6], level_at(r - 10240 - 20, i) * 1e3
+        printf "even_%s_settled_mv = %.3f\n", name[i - 6], level_at(r - 20, i) * 1e3
+      }
+    }' "$file"
 }

@@ -1,0 +1,212 @@
+offset bench: whole FFE and slicers at weights 0 and trained, one seed
+* ============================================================================
+* offset_point.sp  whole-FFE operating points of one offset-bench seed
+* ============================================================================
+* offset_seed.inc holds the corner, the seed's netlist, the codes and the
+* start (param start): 1 source stepping, 2 gmin stepping, 3 gmin stepping
+* with KLU, 4 the trained point first and the weights walked down to 0
+* from it.
+.include offset_seed.inc
+.options rshunt=1e10 num_threads=1
+
+* ----------------------------------------------------------------------------
+* Supplies, bias and quiet pads
+* ----------------------------------------------------------------------------
+Vdd    vdd   0 {vdd}
+Vbsup  vbsup 0 {vdd}
+Ibias  vbsup ibias_in 100u
+Rbias  vbsup ibias_in 1Meg
+Cbias  vbsup ibias_in 10f
+Rlinep linep 0 50
+Rlinen linen 0 50
+Cacp   linep pad_p 220p
+Cacn   linen pad_n 220p
+
+* ----------------------------------------------------------------------------
+* Codes
+* ----------------------------------------------------------------------------
+* Weight bits follow Vweights: code 0 at 0 V, the trained codes at vdd.
+Vweights weights 0 0
+Ew0_4 w0_4 0 weights 0 {w0_4}
+Ew0_3 w0_3 0 weights 0 {w0_3}
+Ew0_2 w0_2 0 weights 0 {w0_2}
+Ew0_1 w0_1 0 weights 0 {w0_1}
+Ew0_0 w0_0 0 weights 0 {w0_0}
+Ew1_4 w1_4 0 weights 0 {w1_4}
+Ew1_3 w1_3 0 weights 0 {w1_3}
+Ew1_2 w1_2 0 weights 0 {w1_2}
+Ew1_1 w1_1 0 weights 0 {w1_1}
+Ew1_0 w1_0 0 weights 0 {w1_0}
+Ew2_4 w2_4 0 weights 0 {w2_4}
+Ew2_3 w2_3 0 weights 0 {w2_3}
+Ew2_2 w2_2 0 weights 0 {w2_2}
+Ew2_1 w2_1 0 weights 0 {w2_1}
+Ew2_0 w2_0 0 weights 0 {w2_0}
+Ew3_4 w3_4 0 weights 0 {w3_4}
+Ew3_3 w3_3 0 weights 0 {w3_3}
+Ew3_2 w3_2 0 weights 0 {w3_2}
+Ew3_1 w3_1 0 weights 0 {w3_1}
+Ew3_0 w3_0 0 weights 0 {w3_0}
+Vdly5 dly5 0 {vdd*dly5}
+Vdly4 dly4 0 {vdd*dly4}
+Vdly3 dly3 0 {vdd*dly3}
+Vdly2 dly2 0 {vdd*dly2}
+Vdly1 dly1 0 {vdd*dly1}
+Vdly0 dly0 0 {vdd*dly0}
+Vtap_en3 tap_en3 0 {vdd*tap_en3}
+Vtap_en2 tap_en2 0 {vdd*tap_en2}
+Vtap_en1 tap_en1 0 {vdd*tap_en1}
+Vtap_en0 tap_en0 0 {vdd*tap_en0}
+* sofs, trims, threshold and cal at 0
+Vsofs5 sofs5 0 0
+Vsofs4 sofs4 0 0
+Vsofs3 sofs3 0 0
+Vsofs2 sofs2 0 0
+Vsofs1 sofs1 0 0
+Vsofs0 sofs0 0 0
+Vcal   cal   0 0
+Vzero  zero  0 0
+
+* ----------------------------------------------------------------------------
+* FFE, each instance on its own seeded cell
+* ----------------------------------------------------------------------------
+xbias  ibias_in ib_dl2 ib_dl1 ib_dl0 ib_vtga3 ib_vtga2 ib_vtga1 ib_vtga0 ib_sum_out ib_misc vdd 0 bias_xbias
+Vmeas_sum ib_sum_out ib_sum 0
+xterm  pad_p pad_n tap0_p tap0_n ib_misc vdd 0 rx_term_xterm
+xdl1   tap0_p tap0_n tap1_p tap1_n dly5 dly4 dly3 dly2 dly1 dly0 tap_en1 ib_dl0 vdd 0 delay_line_xdl1
+xdl2   tap1_p tap1_n tap2_p tap2_n dly5 dly4 dly3 dly2 dly1 dly0 tap_en2 ib_dl1 vdd 0 delay_line_xdl2
+xdl3   tap2_p tap2_n tap3_p tap3_n dly5 dly4 dly3 dly2 dly1 dly0 tap_en3 ib_dl2 vdd 0 delay_line_xdl3
+xvtga0 tap0_p tap0_n out0_p out0_n w0_4 w0_3 w0_2 w0_1 w0_0 tap_en0 ib_vtga0 vdd 0 vtga_xvtga0
+xvtga1 tap1_p tap1_n out1_p out1_n w1_4 w1_3 w1_2 w1_1 w1_0 tap_en1 ib_vtga1 vdd 0 vtga_xvtga1
+xvtga2 tap2_p tap2_n out2_p out2_n w2_4 w2_3 w2_2 w2_1 w2_0 tap_en2 ib_vtga2 vdd 0 vtga_xvtga2
+xvtga3 tap3_p tap3_n out3_p out3_n w3_4 w3_3 w3_2 w3_1 w3_0 tap_en3 ib_vtga3 vdd 0 vtga_xvtga3
+xsum   sum_p sum_n tap_en3 tap_en2 tap_en1 tap_en0 sofs5 sofs4 sofs3 sofs2 sofs1 sofs0 ib_sum vdd 0 sum_load_xsum
+
+* ammeters between the VTGA outputs and the summing node
+Vmeas0p sum_p out0_p 0
+Vmeas0n sum_n out0_n 0
+Vmeas1p sum_p out1_p 0
+Vmeas1n sum_n out1_n 0
+Vmeas2p sum_p out2_p 0
+Vmeas2n sum_n out2_n 0
+Vmeas3p sum_p out3_p 0
+Vmeas3n sum_n out3_n 0
+
+* ----------------------------------------------------------------------------
+* Slicers at rest, clocks low
+* ----------------------------------------------------------------------------
+xclk0   zero clk0   vdd 0 clk_rx_xclk0
+xclk180 zero clk180 vdd 0 clk_rx_xclk180
+xeven sum_p sum_n clk0   cal zero zero zero zero zero zero d_even d_even_b vdd 0 slicer_xeven
+xodd  sum_p sum_n clk180 cal zero zero zero zero zero zero d_odd  d_odd_b  vdd 0 slicer_xodd
+xmon  sum_p sum_n zero zero zero zero zero zero zero mon_q mon_q_b vdd 0 monitor_slicer_xmon
+Cdeven d_even 0 3f
+Cdodd  d_odd  0 3f
+Cmon   mon_q  0 3f
+
+* summing-node probe for the VTGA output admittance, nominal run only
+Iprobe sum_n sum_p dc 0 ac 1
+Vimpedance impedance 0 {impedance}
+Vstart     start     0 {start}
+
+.control
+let supply = @vdd[dc]
+let toward = 0
+let signv = 0
+let code16 = 0
+let first = @vstart[dc]
+let flag = @vimpedance[dc]
+set supply = "$&supply"
+
+* ----------------------------------------------------------------------------
+* Weight 0
+* ----------------------------------------------------------------------------
+if (first gt 2.5) and (first lt 3.5)
+  option klu
+else
+  option sparse
+end
+if first lt 3.5
+  op
+else
+  alter vweights dc = $supply
+  op
+  let v0_first = v(sum_p) - v(sum_n)
+  echo v0_trained_first $&v0_first
+  dc vweights $supply 0 -0.035
+end
+* the last point of the walk, or the operating point itself
+let last = length(v(sum_p)) - 1
+set at = ""
+if last gt 0.5
+  set at = "[$&last]"
+end
+let v_p = v(sum_p)$at
+let v_n = v(sum_n)$at
+let v0 = v_p - v_n
+let i_p = i(vmeas0p)$at + i(vmeas1p)$at + i(vmeas2p)$at + i(vmeas3p)$at
+let i_n = i(vmeas0n)$at + i(vmeas1n)$at + i(vmeas2n)$at + i(vmeas3n)$at
+let bias = v(ibias_in)$at
+let ib_sum = v(ib_sum)$at
+echo v0_zero $&v0
+echo v_p_zero $&v_p
+echo v_n_zero $&v_n
+echo i_p_zero $&i_p
+echo i_n_zero $&i_n
+echo bias_zero $&bias
+echo ib_sum_zero $&ib_sum
+
+* sofs gain: 16 codes towards zero from the point above
+let const.toward = v0 gt 0
+let const.signv = toward * $supply
+let const.code16 = 16 - 32 * toward
+alter vsofs5 dc = $&signv
+alter vsofs4 dc = $supply
+op
+let v0s = v(sum_p) - v(sum_n)
+echo v0_zero_sofs $&code16 $&v0s
+alter vsofs5 dc = 0
+alter vsofs4 dc = 0
+if flag gt 0.5
+  ac lin 1 100meg 100meg
+  let y = (i(vmeas0p) + i(vmeas1p) + i(vmeas2p) + i(vmeas3p)) / v(sum_p)
+  let g = real(y)
+  echo vtga_g_low $&g
+  ac lin 1 5g 5g
+  let y = (i(vmeas0p) + i(vmeas1p) + i(vmeas2p) + i(vmeas3p)) / v(sum_p)
+  let b = imag(y)
+  echo vtga_b_high $&b
+end
+
+* ----------------------------------------------------------------------------
+* Trained codes
+* ----------------------------------------------------------------------------
+alter vweights dc = $supply
+op
+let v_p = v(sum_p)
+let v_n = v(sum_n)
+let v0 = v_p - v_n
+let i_p = i(vmeas0p) + i(vmeas1p) + i(vmeas2p) + i(vmeas3p)
+let i_n = i(vmeas0n) + i(vmeas1n) + i(vmeas2n) + i(vmeas3n)
+let ib_sum = v(ib_sum)
+echo v0_trained $&v0
+echo v_p_trained $&v_p
+echo v_n_trained $&v_n
+echo i_p_trained $&i_p
+echo i_n_trained $&i_n
+echo ib_sum_trained $&ib_sum
+
+* sofs gain: 16 codes towards zero from the point above
+let const.toward = v0 gt 0
+let const.signv = toward * $supply
+let const.code16 = 16 - 32 * toward
+alter vsofs5 dc = $&signv
+alter vsofs4 dc = $supply
+op
+let v0s = v(sum_p) - v(sum_n)
+echo v0_trained_sofs $&code16 $&v0s
+alter vsofs5 dc = 0
+alter vsofs4 dc = 0
+echo point complete
+.endc
+.end
