@@ -100,21 +100,27 @@ check_log() {
   grep -q "^$marker" "$log" || fail "$log did not finish (see $PWD/$log)"
 }
 
-# Whole FFE at weights 0 and trained. The starts are tried in turn: source
-# stepping, gmin stepping, gmin stepping with KLU, and the trained point
-# first with the weights walked down from it. A seed that none solves stops
-# the bench.
+# Whole FFE at weights 0 and trained, and 16 sofs codes from each. The
+# starts are tried in turn: source stepping, gmin stepping, and node sets
+# from a walk of the delay code up from dly 0, whose point converges where
+# the trained code's does not. A seed that none solves stops the bench.
 run_point() {
   local netlist=$1 sigma=$2 impedance=${3:-0} start
-  for start in 1 2 3 4; do
+  for start in 1 2 3; do
     {
       seed_include "$netlist" "$sigma" "$impedance"
-      echo ".param start=$start"
       case $start in
-        1) echo ".options gminsteps=0" ;;
-        *) echo ".options gminsteps=1 srcsteps=0" ;;
+        1) echo ".param start=1"; echo ".options gminsteps=0" ;;
+        2) echo ".param start=2"; echo ".options gminsteps=1 srcsteps=0" ;;
+        3) echo ".param start=3"; echo ".options noopiter" ;;
       esac
     } >offset_seed.inc
+    if (( start == 3 )); then
+      ngspice -b "$decks/offset_point.sp" >walk.log 2>&1 || true
+      grep -q '^point walked' walk.log && [[ -s offset_walk.raw ]] || break
+      walk_nodesets offset_walk.raw >offset_walk_nodes.inc
+      { seed_include "$netlist" "$sigma" "$impedance"; echo ".param start=4"; echo ".include offset_walk_nodes.inc"; } >offset_seed.inc
+    fi
     ngspice -b "$decks/offset_point.sp" >point.log 2>&1 || true
     if grep -q '^point complete' point.log && ! grep -Eiq '^error|aborted|no such|[ =]-?nan\b' point.log; then
       echo "$start" >point.start
@@ -122,7 +128,26 @@ run_point() {
     fi
     mv point.log "point.start$start.log"
   done
-  fail "no whole-FFE operating point from any start (see $PWD/point.start4.log)"
+  fail "no whole-FFE operating point from any start (see $PWD/point.start*.log)"
+}
+
+# node sets from the last point of an ASCII raw file, voltages of the
+# circuit's own nodes only
+walk_nodesets() {
+  awk '
+    /^Variables:/ { names = 1; next }
+    /^Values:/    { names = 0; values = 1; next }
+    names && NF >= 3 { name[$1] = $2; kind[$1] = $3; count = $1 + 1; next }
+    values && NF == 2 { k = 0; point = $1; value[point, k++] = $2; next }
+    values && NF == 1 { value[point, k++] = $1 }
+    END {
+      for (i = 0; i < count; i++) {
+        n = name[i]; gsub(/^v\(|\)$/, "", n)
+        if (kind[i] != "voltage" || n ~ /#|sweep/) continue
+        if (n ~ /^(vdd|vbsup|weights|zero|impedance|start|dly_walk|cal|dly[0-5]|w[0-3]_[0-4]|tap_en[0-3]|sofs[0-5])$/) continue
+        printf ".nodeset v(%s)=%s\n", n, value[point, i]
+      }
+    }' "$1"
 }
 
 # the seed's monitor clock, then the replay of its searches
@@ -250,9 +275,11 @@ echo "retried_starts = $(cat seed*/point.start | grep -cv '^1$' || true)"
 # weights, sofs and both trims step to their final codes at once, the
 # logic's SETTLE later the summing node is read, and a slow current ramp
 # crosses both replay flips.
+# A dynamic run that fails leaves its figure out, so its row fails as not
+# measured while the trimmed figures stand.
 worst=$(value trimmed_worst_seed figures.txt)
 mkdir -p dynamic
-(
+if (
   cd dynamic
   { seed_include "../seed$worst/netlist.sp" "$dvt_sigma"; points_include "../seed$worst/point.log"; } >offset_seed.inc
   read -r _ c0 c1 s _ st t0 t1 _ <"../seed$worst/row.txt"
@@ -260,12 +287,15 @@ mkdir -p dynamic
   read -r le lo re ro <<<"$(awk '$1 == "levels" { l = $2 " " $3 } $1 == "residuals" { r = $2 " " $3 } END { print l, r }' "../seed$worst/replay.log")"
   step_ps=1000
   ramp_from=$(( step_ps + settle_ps ))
-  ramp_cycles=32
+  ramp_cycles=40
   dynamic_include "$c0 $c1 $s" "$t0 $t1 $st" "$ie" "$io" "$step_ps" "$ramp_from" "$ramp_cycles" >offset_dynamic.inc
   run_deck "$decks/offset_dynamic.sp" dynamic.log "dynamic complete"
   dynamic_figures offset_dynamic.txt "$ramp_from" "$ramp_cycles" "$le" "$lo" "$re" "$ro" >figures.txt
-) || exit 1
-echo "dynamic_seed = $worst"
-cat dynamic/figures.txt
+); then
+  echo "dynamic_seed = $worst"
+  cat dynamic/figures.txt
+else
+  echo "dynamic run of seed $worst failed (see $dir/dynamic)" >&2
+fi
 
 print_cpu_seconds

@@ -3,9 +3,8 @@ offset bench: whole FFE and slicers at weights 0 and trained, one seed
 * offset_point.sp  whole-FFE operating points of one offset-bench seed
 * ============================================================================
 * offset_seed.inc holds the corner, the seed's netlist, the codes and the
-* start (param start): 1 source stepping, 2 gmin stepping, 3 gmin stepping
-* with KLU, 4 the trained point first and the weights walked down to 0
-* from it.
+* start (param start): 1 source stepping, 2 gmin stepping, 3 the walk of
+* the delay code below, 4 gmin stepping from the node sets of that walk.
 .include offset_seed.inc
 .options rshunt=1e10 num_threads=1
 
@@ -47,12 +46,15 @@ Ew3_3 w3_3 0 weights 0 {w3_3}
 Ew3_2 w3_2 0 weights 0 {w3_2}
 Ew3_1 w3_1 0 weights 0 {w3_1}
 Ew3_0 w3_0 0 weights 0 {w3_0}
-Vdly5 dly5 0 {vdd*dly5}
-Vdly4 dly4 0 {vdd*dly4}
-Vdly3 dly3 0 {vdd*dly3}
-Vdly2 dly2 0 {vdd*dly2}
-Vdly1 dly1 0 {vdd*dly1}
-Vdly0 dly0 0 {vdd*dly0}
+* The delay bits follow Vdly_walk, which walks them up from dly 0 in the
+* third start.
+Vdly_walk dly_walk 0 {vdd}
+Edly5 dly5 0 dly_walk 0 {dly5}
+Edly4 dly4 0 dly_walk 0 {dly4}
+Edly3 dly3 0 dly_walk 0 {dly3}
+Edly2 dly2 0 dly_walk 0 {dly2}
+Edly1 dly1 0 dly_walk 0 {dly1}
+Edly0 dly0 0 dly_walk 0 {dly0}
 Vtap_en3 tap_en3 0 {vdd*tap_en3}
 Vtap_en2 tap_en2 0 {vdd*tap_en2}
 Vtap_en1 tap_en1 0 {vdd*tap_en1}
@@ -121,33 +123,27 @@ set supply = "$&supply"
 * ----------------------------------------------------------------------------
 * Weight 0
 * ----------------------------------------------------------------------------
+* The third start solves the seed at dly 0, which converges where the
+* trained delay does not (design failures 8.7), walks the delay bits up to
+* their code, and leaves the last point for the node sets of a fourth
+* start.
+option sparse
 if (first gt 2.5) and (first lt 3.5)
   option klu
-else
-  option sparse
+  dc vdly_walk 0 $supply 0.035
+  set filetype = ascii
+  write offset_walk.raw
+  echo point walked
+  quit
 end
-if first lt 3.5
-  op
-else
-  alter vweights dc = $supply
-  op
-  let v0_first = v(sum_p) - v(sum_n)
-  echo v0_trained_first $&v0_first
-  dc vweights $supply 0 -0.035
-end
-* the last point of the walk, or the operating point itself
-let last = length(v(sum_p)) - 1
-set at = ""
-if last gt 0.5
-  set at = "[$&last]"
-end
-let v_p = v(sum_p)$at
-let v_n = v(sum_n)$at
+op
+let v_p = v(sum_p)
+let v_n = v(sum_n)
 let v0 = v_p - v_n
-let i_p = i(vmeas0p)$at + i(vmeas1p)$at + i(vmeas2p)$at + i(vmeas3p)$at
-let i_n = i(vmeas0n)$at + i(vmeas1n)$at + i(vmeas2n)$at + i(vmeas3n)$at
-let bias = v(ibias_in)$at
-let ib_sum = v(ib_sum)$at
+let i_p = i(vmeas0p) + i(vmeas1p) + i(vmeas2p) + i(vmeas3p)
+let i_n = i(vmeas0n) + i(vmeas1n) + i(vmeas2n) + i(vmeas3n)
+let bias = v(ibias_in)
+let ib_sum = v(ib_sum)
 echo v0_zero $&v0
 echo v_p_zero $&v_p
 echo v_n_zero $&v_n

@@ -80,7 +80,7 @@ dynamic_include() {
   echo "Vcal cal 0 0"
   echo "Vweights weights 0 PWL(0 0 ${step_ps}p 0 $(( step_ps + 10 ))p $SIGNOFF_VDD)"
   awk -v e="$even_ua" -v o="$odd_ua" -v r="$ramp_ps" -v n="$cycles" 'BEGIN {
-      low = (e < o ? e : o) - 4; high = (e > o ? e : o) + 4
+      low = (e < o ? e : o) - 8; high = (e > o ? e : o) + 8
       printf "Iinject sum_n sum_p PWL(0 0 %dp 0 %dp %ge-6 %dp %ge-6)\n", r, r + 40, low, r + n * 160, high
       printf ".tran 1p %dp 0 4p\n", r + (n + 1) * 160 }'
 }
@@ -129,16 +129,20 @@ dynamic_figures() {
       node = sum / m - le
       fe = flip(1, 1, le + re); fo = flip(2, 2, lo + ro)
       printf "dynamic_node_difference_mv = %.3f\n", node
-      printf "dynamic_even_flip_difference_mv = %s\n", fe == "outside" ? "outside" : sprintf("%.3f", fe)
-      printf "dynamic_odd_flip_difference_mv = %s\n", fo == "outside" ? "outside" : sprintf("%.3f", fo)
       worst = node < 0 ? -node : node
-      if (fe == "outside" || fo == "outside") worst = 999
-      else { if (fe * fe > worst * worst) worst = fe < 0 ? -fe : fe; if (fo * fo > worst * worst) worst = fo < 0 ? -fo : fo }
-      printf "dynamic_difference_mv = %.3f\n", worst
+      if (fe == "outside" || fo == "outside") {
+        printf "a data-slicer flip of the dynamic run lies outside its ramp, 8 uA beyond the replay flips\n"
+      } else {
+        printf "dynamic_even_flip_difference_mv = %.3f\n", fe
+        printf "dynamic_odd_flip_difference_mv = %.3f\n", fo
+        if (fe * fe > worst * worst) worst = fe < 0 ? -fe : fe
+        if (fo * fo > worst * worst) worst = fo < 0 ? -fo : fo
+        printf "dynamic_difference_mv = %.3f\n", worst
+      }
       split("level_a level_b level_cm", name, " ")
       for (i = 7; i <= 9; i++) {
         printf "even_%s_start_mv = %.3f\n", name[i - 6], level_at(r - 10240 - 20, i) * 1e3
-        printf "even_%s_settled_mv = %.3f\n", name[i - 6], level_at(r - 20, i) * 1e3
+        printf "even_%s_after_settle_mv = %.3f\n", name[i - 6], level_at(r - 20, i) * 1e3
       }
     }' "$file"
 }
