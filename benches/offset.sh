@@ -89,9 +89,13 @@ run_deck() {
   check_log "$log" "$marker"
 }
 
+# The replay solves a failed start again with the other solver and stops
+# itself when that fails as well, so the messages of such a start are
+# passed over here.
 check_log() {
   local log=$1 marker=$2
-  if grep -Eiq '^(error|fatal)|simulation\(s\) aborted|timestep too small|no such|mismatched|interrupted due to error|out of interval|invalid' "$log"; then
+  if grep -Ev 'Transient op failed, timestep too small|operating point could not be simulated successfully|initial timepoint: trouble with node|tran simulation\(s\) aborted|RHS "length\(time\) gt 1" invalid' "$log" |
+     grep -Eiq '^(error|fatal)|simulation\(s\) aborted|timestep too small|no such|mismatched|interrupted due to error|out of interval|invalid'; then
     fail "ngspice reported an error (see $PWD/$log)"
   fi
   if grep -E '^(decision|codes|residuals|levels|currents|node_impedance|final) ' "$log" | grep -Eiq '[ =]-?nan\b'; then
@@ -214,11 +218,12 @@ run_seed() {
     FILENAME ~ /replay/ && $1 == "residuals" { re = $2; ro = $3 }
     FILENAME ~ /replay/ && $1 == "levels" { le = $2; lo = $3 }
     FILENAME ~ /replay/ && $1 == "decisions_total" { d = $2 }
+    FILENAME ~ /replay/ && $1 == "monitor_swing" { swing = $2 }
     END {
       check = (z - rz) ^ 2 > (t - rt) ^ 2 ? sqrt((z - rz) ^ 2) : sqrt((t - rt) ^ 2)
       ue = le + re + t0 * lsb - t; uo = lo + ro + t1 * lsb - t
-      printf "%4d %4d %4d %4d %4d %4d %4d %4d %9.3f %9.3f %7.4f %9.3f %9.3f %9.3f %9.3f %9.3f %9.3f %7.4f %4d\n",
-        seed, c0, c1, s, thr, st, t0, t1, z, t, check, re, ro, ue, uo, le, lo, bias, d
+      printf "%4d %4d %4d %4d %4d %4d %4d %4d %9.3f %9.3f %7.4f %9.3f %9.3f %9.3f %9.3f %9.3f %9.3f %7.4f %4d %2d\n",
+        seed, c0, c1, s, thr, st, t0, t1, z, t, check, re, ro, ue, uo, le, lo, bias, d, swing
     }' point.log replay.log >row.txt
   cd ..
 }
@@ -235,7 +240,7 @@ done
   echo "# seed: cal trims ofs0 ofs1, sofs and thr at weight 0, sofs at the trained codes, recentred ofs0 ofs1;"
   echo "# summing node (mV) at weights 0 and trained, sofs 0, whole FFE; summing-load deck against it (mV);"
   echo "# residual even odd, untrimmed estimate even odd (mV); summing node at the final codes at the"
-  echo "# even and odd decisions (mV); ibias_in (V); decisions"
+  echo "# even and odd decisions (mV); ibias_in (V); decisions; monitor swing (1) or none (0)"
   for seed in $seed_list; do tr -s ' ' <"seed$seed/row.txt" | sed 's/^ //'; done
 } >offset_codes.txt
 
@@ -250,6 +255,7 @@ awk -v limit="$limit_code" -v check="$check_mv" '
     worse(sqrt($12 * $12), seed, "trimmed"); worse(sqrt($13 * $13), seed, "trimmed")
     worse(sqrt($14 * $14), seed, "untrimmed"); worse(sqrt($15 * $15), seed, "untrimmed")
     n++; if (!bmin || $18 < bmin) bmin = $18; if ($18 > bmax) bmax = $18
+    if ($20 < 0.5) dead = dead " " seed
   }
   BEGIN { split("cal_ofs0 cal_ofs1 sofs thr trained_sofs ofs0 ofs1", names, " ") }
   END {
@@ -263,6 +269,8 @@ awk -v limit="$limit_code" -v check="$check_mv" '
     for (seed in at_limit) { count++; printf "seed %d ends at a trim limit:%s\n", seed, at_limit[seed] }
     printf "limit_seeds = %d\n", count
     printf "seeds = %d\n", n
+    printf "monitor_without_swing_seeds = %d\n", split(dead, list, " ")
+    if (dead != "") printf "monitor does not swing over its threshold range, seeds:%s\n", dead
     if (bad != "") printf "summing-load deck differs from the whole FFE by more than %s mV, seeds:%s\n", check, bad
   }' offset_codes.txt >figures.txt
 cat figures.txt

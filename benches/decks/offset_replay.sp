@@ -328,7 +328,10 @@ while finished lt 0.5
   * Searches 3 and 4: monitor swing at both threshold ends, then its zero
   * --------------------------------------------------------------------------
   * The capture edge moves only the hand-over of mon_q to the word clock, so
-  * the swing is taken once, on mon_q. A 1 moves the threshold up.
+  * the swing is taken once, on mon_q. A 1 moves the threshold up. A monitor
+  * that does not swing stops the logic on its time-out; here the swing is
+  * reported and the searches go on, because the data-slicer trims do not
+  * depend on it.
   if search lt 3.5
     if thr lt 0
       let const.swing_low = qm
@@ -336,10 +339,6 @@ while finished lt 0.5
     else
       let swing = swing_low - qm
       echo monitor_swing $&swing
-      if swing lt 0.5
-        echo monitor does not swing over its threshold range
-        quit 1
-      end
       let const.thr = 0
       let const.search = 4
     end
