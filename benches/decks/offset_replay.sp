@@ -525,15 +525,33 @@ let current_even = 0
 let current_odd = 0
 let done = 0
 let wanted = (90 + 160 * 2) * 1e-12
-tran 1p 10500p 0 4p
+let last_stop = 0
+let attempt = 0
+let started_run = 0
+while (started_run lt 0.5) and (attempt lt 1.5)
+  if attempt gt 0.5
+    echo retried_op at the residual run
+    option klu
+  end
+  tran 1p 10500p 0 4p
+  let const.started_run = length(time) gt 1
+  let const.attempt = attempt + 1
+end
+option sparse
+if started_run lt 0.5
+  echo residual run failed
+  quit 1
+end
 set residual_plot = "$curplot"
 while const.done lt 0.5
   setplot $residual_plot
   let now = time[length(time) - 1]
-  if now gt 10.4e-9
-    echo residual search ran out of cycles
+  * a run that stops short of its next stop or ends has failed
+  if (now gt 10.4e-9) or (now lt const.last_stop + 1e-12)
+    echo residual search stopped at $&now s
     quit 1
   end
+  let const.last_stop = now
   if abs(now - const.wanted) lt 1e-12
     * the decision 70 ps before this stop, and the node at its clock edge
     let edge = now - 70e-12
