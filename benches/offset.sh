@@ -105,34 +105,61 @@ check_log() {
 }
 
 # Whole FFE at weights 0 and trained, and 16 sofs codes from each. The
-# starts are tried in turn: source stepping, gmin stepping, and node sets
-# from a walk of the delay code up from dly 0, whose point converges where
-# the trained code's does not. A seed that none solves stops the bench.
+# starts are tried in turn. Where the nominal points are given: the seed's
+# weight-0 point alone by source stepping, and then the four points by
+# Newton from node sets built on it; the same from the last point of a walk
+# of the delay code up from dly 0, whose point converges where the trained
+# code's does not (design failures 8.7). Then gmin stepping from scratch,
+# and gmin stepping from the walk's node sets. A seed that none solves
+# stops the bench.
 run_point() {
-  local netlist=$1 sigma=$2 impedance=${3:-0} start
-  for start in 1 2 3; do
+  local netlist=$1 sigma=$2 impedance=${3:-0} nominal=${4:-} start starts="1 2 3"
+  [[ -n $nominal ]] && starts="5 3 2 4"
+  for start in $starts; do
+    rm -f offset_point_nodes.new
+    echo ".param ns_weights=0 ns_sign=0 ns_bit4=0" >offset_point_nodes.inc
     {
       seed_include "$netlist" "$sigma" "$impedance"
       case $start in
-        1) echo ".param start=1"; echo ".options gminsteps=0" ;;
+        1|5) echo ".param start=$start"; echo ".options gminsteps=0" ;;
         2) echo ".param start=2"; echo ".options gminsteps=1 srcsteps=0" ;;
         3) echo ".param start=3"; echo ".options noopiter" ;;
+        4) echo ".param start=4"; echo ".include offset_walk_nodes.inc" ;;
       esac
     } >offset_seed.inc
-    if (( start == 3 )); then
-      ngspice -b "$decks/offset_point.sp" >walk.log 2>&1 || true
-      grep -q '^point walked' walk.log && [[ -s offset_walk.raw ]] || break
-      walk_nodesets offset_walk.raw >offset_walk_nodes.inc
-      { seed_include "$netlist" "$sigma" "$impedance"; echo ".param start=4"; echo ".include offset_walk_nodes.inc"; } >offset_seed.inc
+    case $start in
+      5) rm -f offset_point_zero.raw
+         ngspice -b "$decks/offset_point.sp" >zero.log 2>&1 || true
+         solved zero.log 'point zero' && [[ -s offset_point_zero.raw ]] || continue
+         point_nodesets offset_point_zero.raw "$nominal/offset_point_zero.raw" "$nominal/offset_point_trained.raw" \
+           >offset_point_nodes.new || continue ;;
+      3) rm -f offset_walk.raw
+         ngspice -b "$decks/offset_point.sp" >walk.log 2>&1 || true
+         solved walk.log 'point walked' && [[ -s offset_walk.raw ]] || continue
+         walk_nodesets offset_walk.raw >offset_walk_nodes.inc
+         [[ -n $nominal ]] || { start=4; { seed_include "$netlist" "$sigma" "$impedance"; echo ".param start=4"; echo ".include offset_walk_nodes.inc"; } >offset_seed.inc; }
+         [[ -z $nominal ]] ||
+           point_nodesets offset_walk.raw "$nominal/offset_point_zero.raw" "$nominal/offset_point_trained.raw" \
+             >offset_point_nodes.new || continue ;;
+      4) [[ -s offset_walk_nodes.inc ]] || continue ;;
+    esac
+    if [[ -s offset_point_nodes.new ]]; then
+      mv offset_point_nodes.new offset_point_nodes.inc
+      { seed_include "$netlist" "$sigma" "$impedance"; echo ".param start=0"; echo ".options gminsteps=0"; } >offset_seed.inc
     fi
     ngspice -b "$decks/offset_point.sp" >point.log 2>&1 || true
-    if grep -q '^point complete' point.log && ! grep -Eiq '^error|aborted|no such|[ =]-?nan\b' point.log; then
+    if solved point.log 'point complete'; then
       echo "$start" >point.start
       return 0
     fi
     mv point.log "point.start$start.log"
   done
   fail "no whole-FFE operating point from any start (see $PWD/point.start*.log)"
+}
+
+# a point deck's log that reached its marker without an error
+solved() {
+  grep -q "^$2" "$1" && ! grep -Eiq '^error|aborted|no such|[ =]-?nan\b' "$1"
 }
 
 # node sets from the last point of an ASCII raw file, voltages of the
@@ -154,13 +181,23 @@ walk_nodesets() {
     }' "$1"
 }
 
-# the seed's monitor clock, then the replay of its searches
+# the seed's monitor clock, then the replay of its searches. The node sets
+# come from the nominal slicers' point, solved here where none are given.
 run_replay() {
-  local netlist=$1 sigma=$2 lsb_mode=$3
+  local netlist=$1 sigma=$2 lsb_mode=$3 nodes=${4:-}
   { seed_include "$netlist" "$sigma"; points_include point.log; } >offset_seed.inc
   run_deck "$decks/offset_clock.sp" clock.log "clock complete"
   clock_include offset_clock.txt >offset_clock.inc || fail "no monitor clock (see $PWD/clock.log)"
   echo ".param lsb_mode=$lsb_mode resolution_mv=$resolution_mv reach_ua=$reach_ua" >offset_search.inc
+  if [[ -n $nodes ]]; then
+    cp "$nodes" offset_nodes.inc
+  else
+    echo ".param ns_ofse=0 ns_ofso=0 ns_thr=0 ns_cal=0" >offset_nodes.inc
+    run_deck "$decks/offset_nodes.sp" nodes.log "nodes complete"
+    replay_nodesets offset_nodes.raw >offset_nodes.new
+    grep -q '^\.nodeset' offset_nodes.new || fail "no node sets from the slicers' point (see $PWD/nodes.log)"
+    mv offset_nodes.new offset_nodes.inc
+  fi
   run_deck "$decks/offset_replay.sp" replay.log "replay complete"
 }
 
@@ -204,8 +241,8 @@ run_seed() {
   cd "seed$seed"
   netlist=$PWD/netlist.sp
   extra_instances=$extra_instances mismatch_netlist "$seed" "$netlist"
-  run_point "$netlist" "$dvt_sigma"
-  run_replay "$netlist" "$dvt_sigma" 0
+  run_point "$netlist" "$dvt_sigma" 0 "$dir/nominal"
+  run_replay "$netlist" "$dvt_sigma" 0 "$dir/nominal/offset_nodes.inc"
 
   # one row per seed
   awk -v seed="$seed" -v lsb="$trim_lsb_mv" '
@@ -219,11 +256,12 @@ run_seed() {
     FILENAME ~ /replay/ && $1 == "levels" { le = $2; lo = $3 }
     FILENAME ~ /replay/ && $1 == "decisions_total" { d = $2 }
     FILENAME ~ /replay/ && $1 == "monitor_swing" { swing = $2 }
+    FILENAME ~ /replay/ && $1 == "plain_sides" { plain = $2 }
     END {
       check = (z - rz) ^ 2 > (t - rt) ^ 2 ? sqrt((z - rz) ^ 2) : sqrt((t - rt) ^ 2)
       ue = le + re + t0 * lsb - t; uo = lo + ro + t1 * lsb - t
-      printf "%4d %4d %4d %4d %4d %4d %4d %4d %9.3f %9.3f %7.4f %9.3f %9.3f %9.3f %9.3f %9.3f %9.3f %7.4f %4d %2d\n",
-        seed, c0, c1, s, thr, st, t0, t1, z, t, check, re, ro, ue, uo, le, lo, bias, d, swing
+      printf "%4d %4d %4d %4d %4d %4d %4d %4d %9.3f %9.3f %7.4f %9.3f %9.3f %9.3f %9.3f %9.3f %9.3f %7.4f %4d %2d %2d\n",
+        seed, c0, c1, s, thr, st, t0, t1, z, t, check, re, ro, ue, uo, le, lo, bias, d, swing, plain
     }' point.log replay.log >row.txt
   cd ..
 }
@@ -240,7 +278,8 @@ done
   echo "# seed: cal trims ofs0 ofs1, sofs and thr at weight 0, sofs at the trained codes, recentred ofs0 ofs1;"
   echo "# summing node (mV) at weights 0 and trained, sofs 0, whole FFE; summing-load deck against it (mV);"
   echo "# residual even odd, untrimmed estimate even odd (mV); summing node at the final codes at the"
-  echo "# even and odd decisions (mV); ibias_in (V); decisions; monitor swing (1) or none (0)"
+  echo "# even and odd decisions (mV); ibias_in (V); decisions; monitor swing (1) or none (0);"
+  echo "# weight sets on a plain resistance a side"
   for seed in $seed_list; do tr -s ' ' <"seed$seed/row.txt" | sed 's/^ //'; done
 } >offset_codes.txt
 
@@ -256,6 +295,7 @@ awk -v limit="$limit_code" -v check="$check_mv" '
     worse(sqrt($14 * $14), seed, "untrimmed"); worse(sqrt($15 * $15), seed, "untrimmed")
     n++; if (!bmin || $18 < bmin) bmin = $18; if ($18 > bmax) bmax = $18
     if ($20 < 0.5) dead = dead " " seed
+    if ($21 > 0.5) plain = plain " " seed
   }
   BEGIN { split("cal_ofs0 cal_ofs1 sofs thr trained_sofs ofs0 ofs1", names, " ") }
   END {
@@ -270,11 +310,15 @@ awk -v limit="$limit_code" -v check="$check_mv" '
     printf "limit_seeds = %d\n", count
     printf "seeds = %d\n", n
     printf "monitor_without_swing_seeds = %d\n", split(dead, list, " ")
+    printf "plain_node_seeds = %d\n", split(plain, list, " ")
+    if (plain != "") printf "summing node on a plain resistance a side, seeds:%s\n", plain
     if (dead != "") printf "monitor does not swing over its threshold range, seeds:%s\n", dead
     if (bad != "") printf "summing-load deck differs from the whole FFE by more than %s mV, seeds:%s\n", check, bad
   }' offset_codes.txt >figures.txt
 cat figures.txt
-echo "retried_starts = $(cat seed*/point.start | grep -cv '^1$' || true)"
+retried=$(for seed in $seed_list; do [[ $(cat "seed$seed/point.start") == 5 ]] || echo "$seed"; done)
+echo "retried_starts = $(echo $retried | wc -w)"
+[[ -z $retried ]] || echo "whole-FFE points solved by a later start, seeds: $(echo $retried)"
 
 # ----------------------------------------------------------------------------
 # Dynamic run of the worst seed

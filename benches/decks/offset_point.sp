@@ -3,9 +3,12 @@ offset bench: whole FFE and slicers at weights 0 and trained, one seed
 * offset_point.sp  whole-FFE operating points of one offset-bench seed
 * ============================================================================
 * offset_seed.inc holds the corner, the seed's netlist, the codes and the
-* start (param start): 1 source stepping, 2 gmin stepping, 3 the walk of
-* the delay code below, 4 gmin stepping from the node sets of that walk.
+* start (param start): 5 the weight-0 point alone by source stepping, 0
+* Newton from the node sets in offset_point_nodes.inc that are built on it,
+* 1 source stepping, 2 gmin stepping, 3 the walk of the delay code below,
+* 4 gmin stepping from the node sets of that walk.
 .include offset_seed.inc
+.include offset_point_nodes.inc
 .options rshunt=1e10 num_threads=1
 
 * ----------------------------------------------------------------------------
@@ -137,6 +140,14 @@ if (first gt 2.5) and (first lt 3.5)
   quit
 end
 op
+if (flag gt 0.5) or (first gt 4.5)
+  set filetype = ascii
+  write offset_point_zero.raw
+end
+if first gt 4.5
+  echo point zero
+  quit
+end
 let v_p = v(sum_p)
 let v_n = v(sum_n)
 let v0 = v_p - v_n
@@ -152,17 +163,22 @@ echo i_n_zero $&i_n
 echo bias_zero $&bias
 echo ib_sum_zero $&ib_sum
 
-* sofs gain: 16 codes towards zero from the point above
+* sofs gain: 16 codes towards zero from the point above. Each reset reads
+* the node sets again at the new codes.
 let const.toward = v0 gt 0
 let const.signv = toward * $supply
 let const.code16 = 16 - 32 * toward
+alterparam ns_sign = $&const.toward
+alterparam ns_bit4 = 1
+reset
 alter vsofs5 dc = $&signv
 alter vsofs4 dc = $supply
 op
 let v0s = v(sum_p) - v(sum_n)
 echo v0_zero_sofs $&code16 $&v0s
-alter vsofs5 dc = 0
-alter vsofs4 dc = 0
+alterparam ns_sign = 0
+alterparam ns_bit4 = 0
+reset
 if flag gt 0.5
   ac lin 1 100meg 100meg
   let y = (i(vmeas0p) + i(vmeas1p) + i(vmeas2p) + i(vmeas3p)) / v(sum_p)
@@ -177,8 +193,14 @@ end
 * ----------------------------------------------------------------------------
 * Trained codes
 * ----------------------------------------------------------------------------
+alterparam ns_weights = 1
+reset
 alter vweights dc = $supply
 op
+if flag gt 0.5
+  set filetype = ascii
+  write offset_point_trained.raw
+end
 let v_p = v(sum_p)
 let v_n = v(sum_n)
 let v0 = v_p - v_n
@@ -196,13 +218,15 @@ echo ib_sum_trained $&ib_sum
 let const.toward = v0 gt 0
 let const.signv = toward * $supply
 let const.code16 = 16 - 32 * toward
+alterparam ns_sign = $&const.toward
+alterparam ns_bit4 = 1
+reset
+alter vweights dc = $supply
 alter vsofs5 dc = $&signv
 alter vsofs4 dc = $supply
 op
 let v0s = v(sum_p) - v(sum_n)
 echo v0_trained_sofs $&code16 $&v0s
-alter vsofs5 dc = 0
-alter vsofs4 dc = 0
 echo point complete
 .endc
 .end

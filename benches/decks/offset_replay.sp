@@ -61,7 +61,25 @@ let gset = 0
 let gain_code = vector(2) * 0
 let gain_true = vector(2) * 0
 let sofs_gain = vector(2)
+let walk_start = 0
+let walk_dir = 0
+let walk_last = 0
+let walk_low = 0
+let walk_high = 0
+let walk_step = 0
+let walk_known = 0
+let walk_probe = 0
+let walk_code = 0
+let walk_next = 0
+let walk_target = 0
+let walk_guess = 0
+let walk_tight = 0
+let walk_lean = vector(64) * 0
+let walk_least = vector(64) * 0
 let z_self = vector(2) * 0
+let r_side = vector(2) * 0
+let h_side = vector(2) * 0
+let plain_sides = 0
 let z_mutual = vector(2) * 0
 let node_c = vector(2) * 0
 let row = 0
@@ -108,6 +126,19 @@ while set lt 1.5
   let zm = const.z_mutual[set]
   let zc = const.node_c[set]
   echo node_impedance $&set $&zs $&zm $&zc
+  * A side-to-side term that leaves the common mode without a positive
+  * resistance stops the transients (design failures 8.20). The node then
+  * takes a plain resistance a side, the differential half, which keeps the
+  * differential drive and, with no DC current into the slicers, the DC
+  * common mode.
+  let const.r_side[set] = zs
+  let const.h_side[set] = - zm
+  if zs + zm lt 0
+    let const.r_side[set] = zs - zm
+    let const.h_side[set] = 0
+    let const.plain_sides = const.plain_sides + 1
+    echo plain_node_resistance $&set
+  end
   let set = set + 1
 end
 
@@ -146,10 +177,15 @@ setplot const
 setcirc 1
 let set = 0
 while set lt 1.5
+  alterparam ns_ofse = 0
+  alterparam ns_ofso = 0
+  alterparam ns_thr = 0
+  alterparam ns_cal = 0
+  reset
   let vp = node_p[31 + 63 * set]
   let vn = node_n[31 + 63 * set]
-  let zs = z_self[set]
-  let zm = - z_mutual[set]
+  let zs = r_side[set]
+  let zm = h_side[set]
   alter vnode_p dc = $&vp
   alter vnode_n dc = $&vn
   alter rnode_p = $&zs
@@ -206,14 +242,22 @@ while finished lt 0.5
   * clocked level and without the other slicer's reset kick (design
   * failures 8.10). A monitor decision is its one gated pulse, which
   * follows 560 ps of reset as in the lane.
+  * The reset reads the node sets again at the present codes, so the
+  * operating point converges by Newton's method in a few iterations
+  * where gmin stepping from scratch took about 400.
   setcirc 1
+  alterparam ns_ofse = $&ofse
+  alterparam ns_ofso = $&ofso
+  alterparam ns_thr = $&thr
+  alterparam ns_cal = $&cal_on
+  reset
   let set = trained_on
   let base = 31 + 63 * set
   let swing = (node_p[index] - node_n[index]) - (node_p[base] - node_n[base])
   let vp = node_p[index] + (sofs_gain[set] - 1) * swing / 2
   let vn = node_n[index] - (sofs_gain[set] - 1) * swing / 2
-  let zs = z_self[set]
-  let zm = - z_mutual[set]
+  let zs = r_side[set]
+  let zm = h_side[set]
   let zc = node_c[set]
   let calv = cal_on * supply
   let monv = monitor_on
@@ -372,23 +416,132 @@ while finished lt 0.5
   * Without data this stands in for the logic's walks to errors on both
   * sides, whose midpoint is that switching point when the eye is symmetric.
   if search lt 5.5
+    * The sofs walk takes its decisions only where they can end it. Index i
+    * is the walk's i-th code from its start, and lean is the node in the
+    * direction that flips the start decision. The walk ends at the first
+    * code whose lean falls past the slicer's threshold, which is the first
+    * index where the lowest lean so far does. A probe at index i decides
+    * the code of the lowest lean up to i, and none is needed where that
+    * code is the one already decided. The first probe is where the lowest
+    * lean first falls below 0 mV, near the calibrated threshold, the next
+    * is one index back, and the rest double the step or halve the
+    * bracket. This holds where a slicer's decision at fixed trims follows
+    * the node.
     if walking_a lt 0.5
       let const.walking_a = 1
       let const.first_a = qe
-    end
-    if qe eq first_a
-      if ((first_a lt 0.5) and (sofs gt 30.5)) or ((first_a gt 0.5) and (sofs lt -30.5))
-        let const.sofs_trained = sofs
-        let const.walking_a = 2
-      else
-        let const.sofs = sofs + 1 - 2 * first_a
-      end
+      let const.walk_start = sofs
+      let const.walk_dir = 1 - 2 * qe
+      let const.walk_last = 31 - walk_dir * sofs
+      let const.walk_low = 0
+      let const.walk_high = walk_last + 1
+      let const.walk_step = 1
+      let const.walk_known = 0
+      let const.walk_guess = 0
+      let const.walk_tight = 0
+      let const.walk_lean[0] = (2 * qe - 1) * (node_p[index] - node_n[index])
+      let const.walk_least[0] = 0
     else
-      let lower = sofs - (first_a lt 0.5)
-      let const.sofs_trained = lower + (lower lt 0)
-      let const.walking_a = 2
+      if qe eq first_a
+        let const.walk_low = walk_probe
+      else
+        let const.walk_high = walk_code
+      end
     end
-    if walking_a gt 1.5
+    let const.walk_next = 0
+    while const.walk_next lt 0.5
+      setplot const
+      let probe = -1
+      let const.walk_target = -1
+      if walk_high lt walk_last + 0.5
+        if walk_high - walk_low lt 1.5
+          let const.walk_next = 2
+        else
+          if walk_tight lt 0.5
+            let probe = walk_high - 1
+            let const.walk_tight = 1
+          else
+            let probe = floor((walk_low + walk_high) / 2)
+          end
+        end
+      else
+        if walk_low gt walk_last - 0.5
+          let const.walk_next = 2
+        else
+          if walk_guess lt 0.5
+            let const.walk_target = walk_last
+            let const.walk_guess = 1
+          else
+            let probe = walk_low + walk_step
+            if probe gt walk_last
+              let probe = walk_last
+            end
+            let const.walk_step = 2 * walk_step
+          end
+        end
+      end
+      if (probe gt -0.5) or (walk_target gt -0.5)
+        * summing node at every code up to the probe, or up to the first
+        * lowest lean below 0 mV
+        if walk_target gt -0.5
+          let probe = walk_last
+        end
+        while const.walk_known lt probe - 0.5
+          setplot const
+          let step_index = walk_known + 1
+          let step_code = walk_start + walk_dir * step_index
+          let step_slot = step_code + 31 + 63 * trained_on
+          if known[step_slot] lt 0.5
+            setcirc 2
+            let trainedv = trained_on * supply
+            alter vtrained dc = $&trainedv
+            alter vsofs_code dc = $&step_code
+            op
+            if length(v(sum_p)) lt 1
+              option klu
+              op
+              option sparse
+            end
+            let const.node_p[step_slot] = v(sum_p)
+            let const.node_n[step_slot] = v(sum_n)
+            let const.known[step_slot] = 1
+            let const.sum_points = const.sum_points + 1
+            destroy all
+            setplot const
+          end
+          let const.walk_lean[step_index] = (2 * first_a - 1) * (node_p[step_slot] - node_n[step_slot])
+          let least = walk_least[step_index - 1]
+          if walk_lean[step_index] lt walk_lean[least]
+            let least = step_index
+          end
+          let const.walk_least[step_index] = least
+          let const.walk_known = step_index
+          if (walk_target gt -0.5) and (walk_lean[least] lt 0)
+            let probe = step_index
+          end
+        end
+        if probe lt walk_low + 0.5
+          let probe = walk_low + 1
+        end
+        if walk_least[probe] eq walk_least[walk_low]
+          let const.walk_low = probe
+        else
+          let const.walk_probe = probe
+          let const.walk_code = walk_least[probe]
+          let const.sofs = walk_start + walk_dir * walk_code
+          let const.walk_next = 1
+        end
+      end
+    end
+    if walk_next gt 1.5
+      if walk_high lt walk_last + 0.5
+        let flipped = walk_start + walk_dir * walk_high
+        let lower = flipped - (first_a lt 0.5)
+        let const.sofs_trained = lower + (lower lt 0)
+      else
+        let const.sofs_trained = walk_start + walk_dir * walk_last
+      end
+      let const.walking_a = 2
       let const.sofs = sofs_trained
       echo final recentre sofs $&sofs_trained
       let const.walking_a = 0
@@ -468,13 +621,18 @@ if known[index] lt 0.5
   setplot const
 end
 setcirc 1
+alterparam ns_ofse = $&ofse
+alterparam ns_ofso = $&ofso
+alterparam ns_thr = $&thr
+alterparam ns_cal = 0
+reset
 let set = trained_on
 let base = 31 + 63 * set
 let swing = (node_p[index] - node_n[index]) - (node_p[base] - node_n[base])
 let vp = node_p[index] + (sofs_gain[set] - 1) * swing / 2
 let vn = node_n[index] - (sofs_gain[set] - 1) * swing / 2
-let zs = z_self[set]
-let zm = - z_mutual[set]
+let zs = r_side[set]
+let zm = h_side[set]
 let zc = node_c[set]
 alter vnode_p dc = $&vp
 alter vnode_n dc = $&vn
@@ -635,6 +793,7 @@ echo levels $&level_even $&level_odd
 echo currents $&current_even $&current_odd
 echo decisions_total $&decisions
 echo summing_points $&sum_points
+echo plain_sides $&plain_sides
 echo replay complete
 .endc
 .end

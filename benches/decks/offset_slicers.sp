@@ -5,7 +5,8 @@ offset bench: slicers on the summing node's Thevenin equivalent, one seed
 * A circuit without control, sourced by offset_replay.sp. offset_seed.inc
 * holds the corner and the seed's netlist,
 * offset_clock.inc the monitor clock of the seed's phase_mux, fine_delay and
-* monitor_clk, and offset_search.inc the settings of the run.
+* monitor_clk, offset_search.inc the settings of the run and
+* offset_nodes.inc the node sets of every decision.
 .include offset_seed.inc
 .include offset_clock.inc
 .include offset_search.inc
@@ -98,4 +99,8 @@ Cmon   mon_q  0 3f
 * The output latches start set: without mismatch they sit balanced and no
 * Newton step leaves that point (design failures 8.1).
 .nodeset v(d_even)={vdd} v(d_even_b)=0 v(d_odd)={vdd} v(d_odd_b)=0
+
+* node sets of the settled point, with the inverted code bits following the
+* ns_ codes that the replay sets before each reset
+.include offset_nodes.inc
 .end

@@ -60,6 +60,75 @@ mismatch_netlist() {
 }
 
 # ----------------------------------------------------------------------------
+# Node sets of the whole-FFE points
+# ----------------------------------------------------------------------------
+# Node sets from a seed's own weight-0 point, moved to the trained codes by
+# ns_weights times the nominal FFE's own move between its points at
+# weights 0 and trained. The delay-line loops of a seed sit far from the
+# nominal point, so nominal values alone send Newton into source stepping.
+# The inverted sofs bits of the sofs-gain points follow ns_sign and ns_bit4.
+# Arguments are ASCII raw files: the seed at weight 0 (its last point), the
+# nominal FFE at weights 0 and trained. Driven nodes are left free.
+point_nodesets() {
+  awk '
+    FNR == 1 { file++; names = 0; values = 0 }
+    /^Variables:/ { names = 1; next }
+    /^Values:/    { names = 0; values = 1; next }
+    names && NF >= 3 { name[file, $1] = $2; kind[file, $1] = $3; count[file] = $1 + 1; next }
+    values && NF == 2 { k = 0; value[file, name[file, k++]] = $2; next }
+    values && NF == 1 { value[file, name[file, k++]] = $1 }
+    END {
+      print ".param ns_weights=0 ns_sign=0 ns_bit4=0"
+      for (i = 0; i < count[1]; i++) {
+        key = name[1, i]; n = key; gsub(/^v\(|\)$/, "", n)
+        if (kind[1, i] != "voltage" || n ~ /#|sweep/) continue
+        if (n ~ /^(vdd|vbsup|weights|zero|impedance|start|dly_walk|cal|dly[0-5]|w[0-3]_[0-4]|tap_en[0-3]|sofs[0-5])$/) continue
+        if (!((2, key) in value) || !((3, key) in value)) { print "no nominal value of " n > "/dev/stderr"; exit 1 }
+        move = value[3, key] - value[2, key]
+        if (n == "xsum.sofs5_b")    printf ".nodeset v(%s)={vdd * (1 - ns_sign)}\n", n
+        else if (n == "xsum.ob4_b") printf ".nodeset v(%s)={vdd * (1 - ns_bit4)}\n", n
+        else if (move == 0)         printf ".nodeset v(%s)=%.6g\n", n, value[1, key]
+        else printf ".nodeset v(%s)={%.6g + ns_weights * (%.6g)}\n", n, value[1, key], move
+      }
+    }' "$1" "$2" "$3"
+}
+
+# ----------------------------------------------------------------------------
+# Node sets of the replay
+# ----------------------------------------------------------------------------
+# Node sets from the last point of an ASCII raw file of offset_slicers.sp:
+# the instances' own nodes and the slicer outputs. The inverted code bits
+# follow the replay's ns_ codes, because Newton from a set on the wrong rail
+# falls back to gmin stepping. Driven nodes and the summing node are left
+# free.
+replay_nodesets() {
+  awk '
+    /^Variables:/ { names = 1; next }
+    /^Values:/    { names = 0; values = 1; next }
+    names && NF >= 3 { name[$1] = $2; kind[$1] = $3; count = $1 + 1; next }
+    values && NF == 2 { k = 0; point = $1; value[point, k++] = $2; next }
+    values && NF == 1 { value[point, k++] = $1 }
+    END {
+      code["xeven"] = "ns_ofse"; code["xodd"] = "ns_ofso"; code["xmon"] = "ns_thr"
+      print ".param ns_ofse=0 ns_ofso=0 ns_thr=0 ns_cal=0"
+      for (i = 0; i < count; i++) {
+        n = name[i]; gsub(/^v\(|\)$/, "", n)
+        if (kind[i] != "voltage" || n ~ /#/) continue
+        if (n !~ /\./ && n !~ /^(clk0|clk180|mon_q|mon_q_b)$/) continue
+        split(n, part, ".")
+        if (part[2] ~ /^not[0-4]$/)
+          printf ".nodeset v(%s)={vdd - magnitude_bit(%s, %s)}\n", n, code[part[1]], substr(part[2], 4)
+        else if (part[2] == "sign_b")
+          printf ".nodeset v(%s)={vdd - sign_bit(%s)}\n", n, code[part[1]]
+        else if (part[2] == "cal_b")
+          printf ".nodeset v(%s)={vdd * (1 - ns_cal)}\n", n
+        else
+          printf ".nodeset v(%s)=%.6g\n", n, value[point, i]
+      }
+    }' "$1"
+}
+
+# ----------------------------------------------------------------------------
 # Dynamic run
 # ----------------------------------------------------------------------------
 # Code bits that hold their start codes until step_ps and then take the
