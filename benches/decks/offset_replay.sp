@@ -80,6 +80,11 @@ let z_self = vector(2) * 0
 let r_side = vector(2) * 0
 let h_side = vector(2) * 0
 let plain_sides = 0
+let plain_retries = 0
+let stop_time = 0
+let step_limit = 4e-12
+let retry_steps = vector(5)
+compose retry_steps values 4e-12 4e-12 3e-12 1e-12 4e-12
 let z_mutual = vector(2) * 0
 let node_c = vector(2) * 0
 let row = 0
@@ -274,23 +279,41 @@ while finished lt 0.5
   alter vthr_code dc = $&thr
   alter vcal dc = $&calv
   alter vmonitor_on dc = $&monv
+  * A run that stops short of its end is run again with KLU, then at a 3 ps
+  * and a 1 ps step limit as in the stepped bench (design failures 8.4),
+  * and last with the node on a plain resistance a side, the differential
+  * half, which keeps the DC common mode (section 8.20).
+  let const.stop_time = 390e-12
+  if monitor_on gt 0.5
+    let const.stop_time = 370e-12
+  else
+    if (search eq 2) or (search eq 5)
+      let const.stop_time = 310e-12
+    end
+  end
   let const.ok = 0
   let const.attempt = 0
-  while (ok lt 0.5) and (attempt lt 1.5)
+  while (ok lt 0.5) and (attempt lt 4.5)
+    let const.step_limit = retry_steps[attempt]
     if attempt gt 0.5
-      echo retried_op at decision $&decisions
+      echo retried_op at decision $&decisions step $&const.step_limit
       option klu
     end
-    if monitor_on gt 0.5
-      tran 1p 370p 0 4p
-    else
-      if (search eq 2) or (search eq 5)
-        tran 1p 310p 0 4p
-      else
-        tran 1p 390p 0 4p
-      end
+    if attempt gt 3.5
+      let zs = z_self[set] - z_mutual[set]
+      alter rnode_p = $&zs
+      alter rnode_n = $&zs
+      alter hnode_p gain = 0
+      alter hnode_n gain = 0
+      let const.plain_retries = const.plain_retries + 1
+      echo plain_retry at decision $&decisions
     end
+    tran 1p $&const.stop_time 0 $&const.step_limit
+    let const.ok = 0
     let const.ok = length(time) gt 1
+    if const.ok gt 0.5
+      let const.ok = time[length(time) - 1] gt const.stop_time - 2e-12
+    end
     let const.attempt = attempt + 1
   end
   option sparse
@@ -648,23 +671,8 @@ alter vthr_code dc = $&thr
 alter vcal dc = 0
 alter vmonitor_on dc = 0
 alter iinject dc = 0
-let stops = 0
-while stops lt 40
-  let even_stop = (90 + 160 * (stops + 2)) * 1e-12
-  let odd_stop = (170 + 160 * (stops + 2)) * 1e-12
-  stop when time = $&even_stop
-  stop when time = $&odd_stop
-  let stops = stops + 1
-end
-let stops = 0
-while stops lt 64
-  let even_stop = (90 + 160 * (stops + 2)) * 1e-12
-  let odd_stop = (170 + 160 * (stops + 2)) * 1e-12
-  stop when time = $&even_stop
-  stop when time = $&odd_stop
-  let stops = stops + 1
-end
-setplot const
+* A residual run that stops short, at its start or later, is run again
+* from the start with the retries of a decision run.
 let slicer = 0
 let step_ua = 0
 let inject = 0
@@ -682,107 +690,143 @@ let level_odd = 0
 let current_even = 0
 let current_odd = 0
 let done = 0
-let wanted = (90 + 160 * 2) * 1e-12
+let wanted = 0
 let last_stop = 0
 let attempt = 0
 let started_run = 0
-while (started_run lt 0.5) and (attempt lt 1.5)
+while (const.done lt 0.5) and (const.attempt lt 4.5)
+  setplot const
+  delete all
+  let stops = 0
+  while stops lt 64
+    let even_stop = (90 + 160 * (stops + 2)) * 1e-12
+    let odd_stop = (170 + 160 * (stops + 2)) * 1e-12
+    stop when time = $&even_stop
+    stop when time = $&odd_stop
+    let stops = stops + 1
+  end
+  let const.slicer = 0
+  let const.step_ua = 0
+  let const.inject = 0
+  let const.wanted = (90 + 160 * 2) * 1e-12
+  let const.last_stop = 0
+  alter iinject dc = 0
+  let const.step_limit = retry_steps[attempt]
   if attempt gt 0.5
-    echo retried_op at the residual run
+    echo retried_op at the residual run step $&const.step_limit
     option klu
   end
-  tran 1p 10500p 0 4p
+  if attempt gt 3.5
+    let zs = z_self[set] - z_mutual[set]
+    alter rnode_p = $&zs
+    alter rnode_n = $&zs
+    alter hnode_p gain = 0
+    alter hnode_n gain = 0
+    let const.plain_retries = const.plain_retries + 1
+    echo plain_retry at the residual run
+  end
+  tran 1p 10500p 0 $&const.step_limit
+  let const.started_run = 0
   let const.started_run = length(time) gt 1
-  let const.attempt = attempt + 1
+  if const.started_run gt 0.5
+    let const.started_run = time[length(time) - 1] gt const.wanted - 2e-12
+  end
+  let const.attempt = const.attempt + 1
+  if const.started_run lt 0.5
+    let const.done = 2
+  end
+  set residual_plot = "$curplot"
+  while const.done lt 0.5
+    setplot $residual_plot
+    let now = time[length(time) - 1]
+    * a run that stops short of its next stop or ends has failed
+    if (now gt 10.4e-9) or (now lt const.last_stop + 1e-12)
+      echo residual search stopped at $&now s
+      let const.done = 2
+    end
+    let const.last_stop = now
+    if (abs(now - const.wanted) lt 1e-12) and (const.done lt 0.5)
+      * the decision 70 ps before this stop, and the node at its clock edge
+      let edge = now - 70e-12
+      let look = now - 1e-12
+      let vdiff = v(sum_p) - v(sum_n)
+      if const.slicer lt 0.5
+        meas tran q find v(d_even) at=$&look
+      else
+        meas tran q find v(d_odd) at=$&look
+      end
+      meas tran node find vdiff at=$&edge
+      let const.qd = q gt const.half
+      let const.nd = node * 1e3
+      let const.decisions = const.decisions + 1
+      setplot const
+      echo decision $&decisions search 7 slicer $&slicer inject_ua $&inject node_mv $&nd q $&qd
+      let wanted = wanted + 160e-12
+      if step_ua lt 0.5
+        let level = nd
+        let start_q = qd
+        let low_ua = 0
+        let low_node = nd
+        let bracketed = 0
+        let step_ua = 2
+        let inject = 2 - 4 * qd
+      else
+        if qd eq start_q
+          let low_ua = inject
+          let low_node = nd
+        else
+          let high_ua = inject
+          let high_node = nd
+          let bracketed = 1
+        end
+        if bracketed lt 0.5
+          let step_ua = step_ua * 2
+          let inject = step_ua * (1 - 2 * start_q)
+          if step_ua gt reach_ua
+            let bracketed = 2
+          end
+        else
+          let inject = (low_ua + high_ua) / 2
+        end
+        if (bracketed gt 1.5) or ((bracketed gt 0.5) and (abs(high_node - low_node) lt resolution_mv))
+          let flip = (low_node + high_node) / 2 - level
+          if bracketed gt 1.5
+            let flip = 1e6
+          end
+          if slicer lt 0.5
+            * the odd slicer's level waits a cycle for the current to return
+            let residual_even = flip
+            let level_even = level
+            let current_even = (low_ua + high_ua) / 2
+            let slicer = 1
+            let wanted = wanted + 80e-12
+          else
+            let residual_odd = flip
+            let level_odd = level
+            let current_odd = (low_ua + high_ua) / 2
+            let done = 1
+          end
+          let inject = 0
+          let step_ua = 0
+        end
+      end
+      let amps = inject * 1e-6
+      alter iinject dc = $&amps
+    end
+    if const.done lt 0.5
+      resume
+    end
+  end
+  setplot const
+  if done gt 1.5
+    let const.done = 0
+  end
 end
 option sparse
-if started_run lt 0.5
+if (done lt 0.5) or (started_run lt 0.5)
   echo residual run failed
   quit 1
 end
-set residual_plot = "$curplot"
-while const.done lt 0.5
-  setplot $residual_plot
-  let now = time[length(time) - 1]
-  * a run that stops short of its next stop or ends has failed
-  if (now gt 10.4e-9) or (now lt const.last_stop + 1e-12)
-    echo residual search stopped at $&now s
-    quit 1
-  end
-  let const.last_stop = now
-  if abs(now - const.wanted) lt 1e-12
-    * the decision 70 ps before this stop, and the node at its clock edge
-    let edge = now - 70e-12
-    let look = now - 1e-12
-    let vdiff = v(sum_p) - v(sum_n)
-    if const.slicer lt 0.5
-      meas tran q find v(d_even) at=$&look
-    else
-      meas tran q find v(d_odd) at=$&look
-    end
-    meas tran node find vdiff at=$&edge
-    let const.qd = q gt const.half
-    let const.nd = node * 1e3
-    let const.decisions = const.decisions + 1
-    setplot const
-    echo decision $&decisions search 7 slicer $&slicer inject_ua $&inject node_mv $&nd q $&qd
-    let wanted = wanted + 160e-12
-    if step_ua lt 0.5
-      let level = nd
-      let start_q = qd
-      let low_ua = 0
-      let low_node = nd
-      let bracketed = 0
-      let step_ua = 2
-      let inject = 2 - 4 * qd
-    else
-      if qd eq start_q
-        let low_ua = inject
-        let low_node = nd
-      else
-        let high_ua = inject
-        let high_node = nd
-        let bracketed = 1
-      end
-      if bracketed lt 0.5
-        let step_ua = step_ua * 2
-        let inject = step_ua * (1 - 2 * start_q)
-        if step_ua gt reach_ua
-          let bracketed = 2
-        end
-      else
-        let inject = (low_ua + high_ua) / 2
-      end
-      if (bracketed gt 1.5) or ((bracketed gt 0.5) and (abs(high_node - low_node) lt resolution_mv))
-        let flip = (low_node + high_node) / 2 - level
-        if bracketed gt 1.5
-          let flip = 1e6
-        end
-        if slicer lt 0.5
-          * the odd slicer's level waits a cycle for the current to return
-          let residual_even = flip
-          let level_even = level
-          let current_even = (low_ua + high_ua) / 2
-          let slicer = 1
-          let wanted = wanted + 80e-12
-        else
-          let residual_odd = flip
-          let level_odd = level
-          let current_odd = (low_ua + high_ua) / 2
-          let done = 1
-        end
-        let inject = 0
-        let step_ua = 0
-      end
-    end
-    let amps = inject * 1e-6
-    alter iinject dc = $&amps
-  end
-  if const.done lt 0.5
-    resume
-  end
-end
-setplot const
 
 * ----------------------------------------------------------------------------
 * Results of the seed
@@ -794,6 +838,7 @@ echo currents $&current_even $&current_odd
 echo decisions_total $&decisions
 echo summing_points $&sum_points
 echo plain_sides $&plain_sides
+echo plain_retries $&plain_retries
 echo replay complete
 .endc
 .end
