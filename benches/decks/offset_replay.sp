@@ -449,10 +449,13 @@ end
 * Residuals by bisection on the final codes, one continued run
 * ----------------------------------------------------------------------------
 * Only the input current moves now, which leaves every slow node where it
-* was, so one run carries both bisections. The run stops 70 ps after each
-* slicer's decision, reads it, and sets the next current, which has 90 ps to
-* settle before that slicer's next decision. The level is read at the
-* third decisions, after the start-up of design failures 8.10.
+* was, so one run carries both bisections. The run stops 70 ps after a
+* slicer's decision, reads it, and sets the next current, which then holds
+* for two of that slicer's cycles, and only the second decision is read.
+* Near the flip the output latch is still moving when the run stops, so a
+* read one cycle after a step gave the decision taken before it (design
+* failures 8.21). The level is read at the third decisions, after the
+* start-up of design failures 8.10.
 let index = sofs + 31 + 63 * trained_on
 if known[index] lt 0.5
   setcirc 2
@@ -499,7 +502,7 @@ while stops lt 40
   let stops = stops + 1
 end
 let stops = 0
-while stops lt 64
+while stops lt 128
   let even_stop = (90 + 160 * (stops + 2)) * 1e-12
   let odd_stop = (170 + 160 * (stops + 2)) * 1e-12
   stop when time = $&even_stop
@@ -533,7 +536,7 @@ while (started_run lt 0.5) and (attempt lt 1.5)
     echo retried_op at the residual run
     option klu
   end
-  tran 1p 10500p 0 4p
+  tran 1p 21000p 0 4p
   let const.started_run = length(time) gt 1
   let const.attempt = attempt + 1
 end
@@ -547,7 +550,7 @@ while const.done lt 0.5
   setplot $residual_plot
   let now = time[length(time) - 1]
   * a run that stops short of its next stop or ends has failed
-  if (now gt 10.4e-9) or (now lt const.last_stop + 1e-12)
+  if (now gt 20.9e-9) or (now lt const.last_stop + 1e-12)
     echo residual search stopped at $&now s
     quit 1
   end
@@ -568,7 +571,7 @@ while const.done lt 0.5
     let const.decisions = const.decisions + 1
     setplot const
     echo decision $&decisions search 7 slicer $&slicer inject_ua $&inject node_mv $&nd q $&qd
-    let wanted = wanted + 160e-12
+    let wanted = wanted + 320e-12
     if step_ua lt 0.5
       let level = nd
       let start_q = qd
