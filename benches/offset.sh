@@ -54,13 +54,14 @@ seed_include() {
   for b in 0 1 2 3; do echo ".param tap_en$(( 3 - b ))=${tap_en:b:1}"; done
 }
 
-# The whole FFE's points at weights 0 and trained, each also 16 sofs codes
-# towards zero, and the VTGAs' output R and C from the nominal corner
+# The whole FFE's points at weights 0 and trained, with the VTGAs' inputs
+# and bias lines, and the VTGAs' output R and C from the nominal corner
 points_include() {
   awk -v r="$extra_r" -v c="$extra_c" '
+    BEGIN { split("tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n ib_vtga0 ib_vtga1 ib_vtga2 ib_vtga3", input, " ") }
     $1 ~ /^((v|i)_[pn]|ib_sum|v0)_(zero|trained)$/ && NF == 2 { printf ".param %s=%s\n", $1, $2 }
-    $1 ~ /^v0_(zero|trained)_sofs$/ && NF == 3 { set = substr($1, 4); sub(/_sofs/, "", set)
-                                                printf ".param sofs_gain_code_%s=%s sofs_gain_v0_%s=%s\n", set, $2, set, $3 }
+    $1 ~ /^vtga_inputs_(zero|trained)$/ && NF == 13 { set = substr($1, 13)
+                                                    for (k = 1; k <= 12; k++) printf ".param %s_%s=%s\n", input[k], set, $(k + 1) }
     END { printf ".param extra_r=%s extra_c=%s\n", r, c }' "$1"
 }
 

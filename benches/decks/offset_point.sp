@@ -113,9 +113,6 @@ Vstart     start     0 {start}
 
 .control
 let supply = @vdd[dc]
-let toward = 0
-let signv = 0
-let code16 = 0
 let first = @vstart[dc]
 let flag = @vimpedance[dc]
 set supply = "$&supply"
@@ -151,18 +148,7 @@ echo i_p_zero $&i_p
 echo i_n_zero $&i_n
 echo bias_zero $&bias
 echo ib_sum_zero $&ib_sum
-
-* sofs gain: 16 codes towards zero from the point above
-let const.toward = v0 gt 0
-let const.signv = toward * $supply
-let const.code16 = 16 - 32 * toward
-alter vsofs5 dc = $&signv
-alter vsofs4 dc = $supply
-op
-let v0s = v(sum_p) - v(sum_n)
-echo v0_zero_sofs $&code16 $&v0s
-alter vsofs5 dc = 0
-alter vsofs4 dc = 0
+echo vtga_inputs_zero $&tap0_p $&tap0_n $&tap1_p $&tap1_n $&tap2_p $&tap2_n $&tap3_p $&tap3_n $&ib_vtga0 $&ib_vtga1 $&ib_vtga2 $&ib_vtga3
 if flag gt 0.5
   ac lin 1 100meg 100meg
   let y = (i(vmeas0p) + i(vmeas1p) + i(vmeas2p) + i(vmeas3p)) / v(sum_p)
@@ -191,18 +177,7 @@ echo v_n_trained $&v_n
 echo i_p_trained $&i_p
 echo i_n_trained $&i_n
 echo ib_sum_trained $&ib_sum
-
-* sofs gain: 16 codes towards zero from the point above
-let const.toward = v0 gt 0
-let const.signv = toward * $supply
-let const.code16 = 16 - 32 * toward
-alter vsofs5 dc = $&signv
-alter vsofs4 dc = $supply
-op
-let v0s = v(sum_p) - v(sum_n)
-echo v0_trained_sofs $&code16 $&v0s
-alter vsofs5 dc = 0
-alter vsofs4 dc = 0
+echo vtga_inputs_trained $&tap0_p $&tap0_n $&tap1_p $&tap1_n $&tap2_p $&tap2_n $&tap3_p $&tap3_n $&ib_vtga0 $&ib_vtga1 $&ib_vtga2 $&ib_vtga3
 echo point complete
 .endc
 .end

@@ -57,10 +57,6 @@ let qd = 0
 let nd = 0
 let self_p = 0
 let mutual_p = 0
-let gset = 0
-let gain_code = vector(2) * 0
-let gain_true = vector(2) * 0
-let sofs_gain = vector(2)
 let z_self = vector(2) * 0
 let z_mutual = vector(2) * 0
 let node_c = vector(2) * 0
@@ -111,31 +107,6 @@ while set lt 1.5
   let set = set + 1
 end
 
-* The summing load on tap currents moves with sofs by a few per cent less
-* than the whole FFE, so the sofs part of the node is scaled by the whole
-* FFE's own move over 16 codes towards zero, at each weight set.
-setcirc 1
-let const.gain_code[0] = @vzero_code[dc]
-let const.gain_true[0] = @vzero_gain[dc] * 1e3
-let const.gain_code[1] = @vtrained_code[dc]
-let const.gain_true[1] = @vtrained_gain[dc] * 1e3
-setcirc 2
-setplot const
-let gset = 0
-while gset lt 1.5
-  let trainedv = gset * supply
-  let code = gain_code[gset]
-  alter vtrained dc = $&trainedv
-  alter vsofs_code dc = $&code
-  op
-  let base = 31 + 63 * gset
-  let moved = (v(sum_p) - v(sum_n)) * 1e3 - (node_p[base] - node_n[base]) * 1e3
-  let const.sofs_gain[gset] = gain_true[gset] / moved
-  let gain = const.sofs_gain[gset]
-  let gc = gain_code[gset]
-  echo sofs_gain $&gset $&gc $&gain
-  let const.gset = gset + 1
-end
 alter vtrained dc = 0
 alter vsofs_code dc = 0
 destroy all
@@ -208,10 +179,8 @@ while finished lt 0.5
   * follows 560 ps of reset as in the lane.
   setcirc 1
   let set = trained_on
-  let base = 31 + 63 * set
-  let swing = (node_p[index] - node_n[index]) - (node_p[base] - node_n[base])
-  let vp = node_p[index] + (sofs_gain[set] - 1) * swing / 2
-  let vn = node_n[index] - (sofs_gain[set] - 1) * swing / 2
+  let vp = node_p[index]
+  let vn = node_n[index]
   let zs = z_self[set]
   let zm = - z_mutual[set]
   let zc = node_c[set]
@@ -472,10 +441,8 @@ if known[index] lt 0.5
 end
 setcirc 1
 let set = trained_on
-let base = 31 + 63 * set
-let swing = (node_p[index] - node_n[index]) - (node_p[base] - node_n[base])
-let vp = node_p[index] + (sofs_gain[set] - 1) * swing / 2
-let vn = node_n[index] - (sofs_gain[set] - 1) * swing / 2
+let vp = node_p[index]
+let vn = node_n[index]
 let zs = z_self[set]
 let zm = - z_mutual[set]
 let zc = node_c[set]

@@ -33,15 +33,10 @@ Cnode_n  sum_n   0       50f
 * differential current of the residual searches, positive raising sum_p
 Iinject   sum_n   sum_p   dc 0
 
-* settings of the run and the whole FFE's sofs gain points, read by the
-* replay as source values
+* settings of the run, read by the replay as source values
 Vlsb_mode   lsb_mode   0 {lsb_mode}
 Vresolution resolution 0 {resolution_mv}
 Vreach      reach      0 {reach_ua}
-Vzero_code    zero_code    0 {sofs_gain_code_zero}
-Vzero_gain    zero_gain    0 {sofs_gain_v0_zero - v0_zero}
-Vtrained_code trained_code 0 {sofs_gain_code_trained}
-Vtrained_gain trained_gain 0 {sofs_gain_v0_trained - v0_trained}
 
 * ----------------------------------------------------------------------------
 * Codes
