@@ -41,10 +41,10 @@ echo "trained codes: dly $dly, weights ${w[*]}, tap_en $tap_en" >&2
 # ----------------------------------------------------------------------------
 # corner, seeded netlist and the trained codes
 seed_include() {
-  local netlist=$1 sigma=$2 impedance=${3:-0} k b bits
+  local netlist=$1 sigma=$2 k b bits
   echo ".include $SIGNOFF_HEADER"
   echo ".include $netlist"
-  echo ".param dvt_sigma=$sigma impedance=$impedance"
+  echo ".param dvt_sigma=$sigma"
   for k in 0 1 2 3; do
     bits=($(sign_magnitude "${w[k]}" 5))
     for b in 0 1 2 3 4; do echo ".param w${k}_$(( 4 - b ))=${bits[b]}"; done
@@ -55,14 +55,13 @@ seed_include() {
 }
 
 # The whole FFE's points at weights 0 and trained, with the VTGAs' inputs
-# and bias lines, and the VTGAs' output R and C from the nominal corner
+# and bias lines
 points_include() {
-  awk -v r="$extra_r" -v c="$extra_c" '
+  awk '
     BEGIN { split("tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n ib_vtga0 ib_vtga1 ib_vtga2 ib_vtga3", input, " ") }
     $1 ~ /^((v|i)_[pn]|ib_sum|v0)_(zero|trained)$/ && NF == 2 { printf ".param %s=%s\n", $1, $2 }
     $1 ~ /^vtga_inputs_(zero|trained)$/ && NF == 13 { set = substr($1, 13)
-                                                    for (k = 1; k <= 12; k++) printf ".param %s_%s=%s\n", input[k], set, $(k + 1) }
-    END { printf ".param extra_r=%s extra_c=%s\n", r, c }' "$1"
+                                                    for (k = 1; k <= 12; k++) printf ".param %s_%s=%s\n", input[k], set, $(k + 1) }' "$1"
 }
 
 # The gated monitor pulse of the clock run, whose phase0 crosses 80 ps after
@@ -105,15 +104,15 @@ check_log() {
   grep -q "^$marker" "$log" || fail "$log did not finish (see $PWD/$log)"
 }
 
-# Whole FFE at weights 0 and trained, and 16 sofs codes from each. The
-# starts are tried in turn: source stepping, gmin stepping, and node sets
-# from a walk of the delay code up from dly 0, whose point converges where
-# the trained code's does not. A seed that none solves stops the bench.
+# Whole FFE at weights 0 and trained. The starts are tried in turn: source
+# stepping, gmin stepping, and node sets from a walk of the delay code up
+# from dly 0, whose point converges where the trained code's does not. A
+# seed that none solves stops the bench.
 run_point() {
-  local netlist=$1 sigma=$2 impedance=${3:-0} start
+  local netlist=$1 sigma=$2 start
   for start in 1 2 3; do
     {
-      seed_include "$netlist" "$sigma" "$impedance"
+      seed_include "$netlist" "$sigma"
       case $start in
         1) echo ".param start=1"; echo ".options gminsteps=0" ;;
         2) echo ".param start=2"; echo ".options gminsteps=1 srcsteps=0" ;;
@@ -124,7 +123,7 @@ run_point() {
       ngspice -b "$decks/offset_point.sp" >walk.log 2>&1 || true
       grep -q '^point walked' walk.log && [[ -s offset_walk.raw ]] || break
       walk_nodesets offset_walk.raw >offset_walk_nodes.inc
-      { seed_include "$netlist" "$sigma" "$impedance"; echo ".param start=4"; echo ".include offset_walk_nodes.inc"; } >offset_seed.inc
+      { seed_include "$netlist" "$sigma"; echo ".param start=4"; echo ".include offset_walk_nodes.inc"; } >offset_seed.inc
     fi
     ngspice -b "$decks/offset_point.sp" >point.log 2>&1 || true
     if grep -q '^point complete' point.log && ! grep -Eiq '^error|aborted|no such|[ =]-?nan\b' point.log; then
@@ -149,7 +148,7 @@ walk_nodesets() {
       for (i = 0; i < count; i++) {
         n = name[i]; gsub(/^v\(|\)$/, "", n)
         if (kind[i] != "voltage" || n ~ /#|sweep/) continue
-        if (n ~ /^(vdd|vbsup|weights|zero|impedance|start|dly_walk|cal|dly[0-5]|w[0-3]_[0-4]|tap_en[0-3]|sofs[0-5])$/) continue
+        if (n ~ /^(vdd|vbsup|weights|zero|start|dly_walk|cal|dly[0-5]|w[0-3]_[0-4]|tap_en[0-3]|sofs[0-5])$/) continue
         printf ".nodeset v(%s)=%s\n", n, value[point, i]
       }
     }' "$1"
@@ -165,30 +164,16 @@ run_replay() {
   run_deck "$decks/offset_replay.sp" replay.log "replay complete"
 }
 
-value_of() { awk -v n="$1" '$1 == n && NF >= 2 { print $2 }' "$2" | tail -n 1; }
-
 # ----------------------------------------------------------------------------
-# Nominal corner: VTGA output R and C, the trim step
+# Nominal corner: the trim step
 # ----------------------------------------------------------------------------
 mkdir -p nominal
 (
   cd nominal
   netlist=$PWD/netlist.sp
   extra_instances=$extra_instances mismatch_netlist 1 "$netlist"
-  run_point "$netlist" 0 1
-  awk '$1 == "vtga_g_low" { g = $2 } $1 == "vtga_b_high" { b = $2 }
-       END { if (g <= 0 || b <= 0) { print "VTGA output admittance not positive: " g " S, " b " S" > "/dev/stderr"; exit 1 }
-             printf "extra_r %.2f\nextra_c %.4e\n", 1 / g, b / (2 * 3.141592653589793 * 5e9) }' point.log >extra.txt \
-    || fail "VTGA output R and C not found"
-) || exit 1
-extra_r=$(value_of extra_r nominal/extra.txt)
-extra_c=$(value_of extra_c nominal/extra.txt)
-echo "vtga_output_r_ohm = $extra_r"
-echo "vtga_output_c_ff = $(awk -v c="$extra_c" 'BEGIN { printf "%.2f", c * 1e15 }')"
-
-(
-  cd nominal
-  run_replay "$PWD/netlist.sp" 0 1
+  run_point "$netlist" 0
+  run_replay "$netlist" 0 1
 ) || exit 1
 trim_lsb_mv=$(awk -v c="$lsb_codes" '$1 == "residuals" { e = $2; o = $3 } $1 == "levels" { le = $2; lo = $3 }
   END { printf "%.4f", ((le + e) - (lo + o)) / (2 * c) }' nominal/replay.log)

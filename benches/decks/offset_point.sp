@@ -105,16 +105,11 @@ xmon  sum_p sum_n zero zero zero zero zero zero zero mon_q mon_q_b vdd 0 monitor
 Cdeven d_even 0 3f
 Cdodd  d_odd  0 3f
 Cmon   mon_q  0 3f
-
-* summing-node probe for the VTGA output admittance, nominal run only
-Iprobe sum_n sum_p dc 0 ac 1
-Vimpedance impedance 0 {impedance}
-Vstart     start     0 {start}
+Vstart start  0 {start}
 
 .control
 let supply = @vdd[dc]
 let first = @vstart[dc]
-let flag = @vimpedance[dc]
 set supply = "$&supply"
 
 * ----------------------------------------------------------------------------
@@ -149,16 +144,6 @@ echo i_n_zero $&i_n
 echo bias_zero $&bias
 echo ib_sum_zero $&ib_sum
 echo vtga_inputs_zero $&tap0_p $&tap0_n $&tap1_p $&tap1_n $&tap2_p $&tap2_n $&tap3_p $&tap3_n $&ib_vtga0 $&ib_vtga1 $&ib_vtga2 $&ib_vtga3
-if flag gt 0.5
-  ac lin 1 100meg 100meg
-  let y = (i(vmeas0p) + i(vmeas1p) + i(vmeas2p) + i(vmeas3p)) / v(sum_p)
-  let g = real(y)
-  echo vtga_g_low $&g
-  ac lin 1 5g 5g
-  let y = (i(vmeas0p) + i(vmeas1p) + i(vmeas2p) + i(vmeas3p)) / v(sum_p)
-  let b = imag(y)
-  echo vtga_b_high $&b
-end
 
 * ----------------------------------------------------------------------------
 * Trained codes

@@ -1,4 +1,4 @@
-offset bench: summing load on the tap currents of one seed
+offset bench: summing load and VTGAs of one seed
 * ============================================================================
 * offset_sum.sp  summing node at any sofs code, weights 0 or trained
 * ============================================================================
