@@ -265,10 +265,14 @@ echo "retried_starts = $(cat seed*/point.start | grep -cv '^1$' || true)"
 # ----------------------------------------------------------------------------
 # Dynamic run of the worst seed
 # ----------------------------------------------------------------------------
-# The whole FFE and the slicers at the calibrated weight-0 codes, then the
-# weights, sofs and both trims step to their final codes at once, the
-# logic's SETTLE later the summing node is read, and a slow current ramp
-# crosses both replay flips.
+# The whole FFE and the slicers at the trained weights and the final sofs
+# with the calibrated trims, then both trims step to their final codes at
+# once, the logic's SETTLE later the summing node is read, and a slow
+# current ramp crosses both replay flips. The logic sets the weights and
+# walks sofs one code a measure well before the trim walks whose decisions
+# fix the trims, so neither is stepped here. A step from weight 0 left
+# level_cm up to 35 mV from its settled point when SETTLE ended (design
+# failures 8.23).
 # A dynamic run that fails leaves its figure out, so its row fails as not
 # measured while the trimmed figures stand.
 worst=$(value trimmed_worst_seed figures.txt)
@@ -276,13 +280,13 @@ mkdir -p dynamic
 if (
   cd dynamic
   { seed_include "../seed$worst/netlist.sp" "$dvt_sigma"; points_include "../seed$worst/point.log"; } >offset_seed.inc
-  read -r _ c0 c1 s _ st t0 t1 _ <"../seed$worst/row.txt"
+  read -r _ c0 c1 _ _ st t0 t1 _ <"../seed$worst/row.txt"
   read -r ie io <<<"$(awk '$1 == "currents" { print $2, $3 }' "../seed$worst/replay.log")"
   read -r le lo re ro <<<"$(awk '$1 == "levels" { l = $2 " " $3 } $1 == "residuals" { r = $2 " " $3 } END { print l, r }' "../seed$worst/replay.log")"
   step_ps=1000
   ramp_from=$(( step_ps + settle_ps ))
   ramp_cycles=40
-  dynamic_include "$c0 $c1 $s" "$t0 $t1 $st" "$ie" "$io" "$step_ps" "$ramp_from" "$ramp_cycles" >offset_dynamic.inc
+  dynamic_include "$c0 $c1 $st" "$t0 $t1 $st" "$ie" "$io" "$step_ps" "$ramp_from" "$ramp_cycles" >offset_dynamic.inc
   run_deck "$decks/offset_dynamic.sp" dynamic.log "dynamic complete"
   dynamic_figures offset_dynamic.txt "$ramp_from" "$ramp_cycles" "$le" "$lo" "$re" "$ro" >figures.txt
 ); then

@@ -1,4 +1,4 @@
-offset bench: whole FFE and slicers through the largest code step, one seed
+offset bench: whole FFE and slicers through the trim step, one seed
 * ============================================================================
 * offset_dynamic.sp  code step with the logic's SETTLE wait, against the replay
 * ============================================================================
@@ -23,8 +23,8 @@ Cacn   linen pad_n 220p
 * ----------------------------------------------------------------------------
 * Codes
 * ----------------------------------------------------------------------------
-* Weight bits follow Vweights: code 0 at 0 V, the trained codes at vdd,
-* stepped by offset_dynamic.inc.
+* Weight bits follow Vweights, which offset_dynamic.inc holds at vdd for
+* the trained codes.
 Ew0_4 w0_4 0 weights 0 {w0_4}
 Ew0_3 w0_3 0 weights 0 {w0_3}
 Ew0_2 w0_2 0 weights 0 {w0_2}

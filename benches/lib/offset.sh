@@ -63,9 +63,10 @@ mismatch_netlist() {
 # Dynamic run
 # ----------------------------------------------------------------------------
 # Code bits that hold their start codes until step_ps and then take the
-# final codes over 10 ps, the weights with them, and a differential current
-# that steps to the low end of a ramp 40 ps after ramp_ps and rises to the
-# high end over the ramp's cycles. Codes are "ofs0 ofs1 sofs".
+# final codes over 10 ps, the weights at their trained codes throughout,
+# and a differential current that steps to the low end of a ramp 40 ps
+# after ramp_ps and rises to the high end over the ramp's cycles. Codes are
+# "ofs0 ofs1 sofs".
 dynamic_include() {
   local start=($1) final=($2) even_ua=$3 odd_ua=$4 step_ps=$5 ramp_ps=$6 cycles=$7
   local names=(ofse ofso sofs) index bit from to
@@ -78,7 +79,7 @@ dynamic_include() {
     done
   done
   echo "Vcal cal 0 0"
-  echo "Vweights weights 0 PWL(0 0 ${step_ps}p 0 $(( step_ps + 10 ))p $SIGNOFF_VDD)"
+  echo "Vweights weights 0 $SIGNOFF_VDD"
   awk -v e="$even_ua" -v o="$odd_ua" -v r="$ramp_ps" -v n="$cycles" 'BEGIN {
       low = (e < o ? e : o) - 8; high = (e > o ? e : o) + 8
       printf "Iinject sum_n sum_p PWL(0 0 %dp 0 %dp %ge-6 %dp %ge-6)\n", r, r + 40, low, r + n * 160, high
