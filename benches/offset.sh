@@ -41,10 +41,10 @@ echo "trained codes: dly $dly, weights ${w[*]}, tap_en $tap_en" >&2
 # ----------------------------------------------------------------------------
 # corner, seeded netlist and the trained codes
 seed_include() {
-  local netlist=$1 sigma=$2 impedance=${3:-0} k b bits
+  local netlist=$1 sigma=$2 keep=${3:-0} k b bits
   echo ".include $SIGNOFF_HEADER"
   echo ".include $netlist"
-  echo ".param dvt_sigma=$sigma impedance=$impedance"
+  echo ".param dvt_sigma=$sigma keep_points=$keep"
   for k in 0 1 2 3; do
     bits=($(sign_magnitude "${w[k]}" 5))
     for b in 0 1 2 3 4; do echo ".param w${k}_$(( 4 - b ))=${bits[b]}"; done
@@ -54,14 +54,14 @@ seed_include() {
   for b in 0 1 2 3; do echo ".param tap_en$(( 3 - b ))=${tap_en:b:1}"; done
 }
 
-# The whole FFE's points at weights 0 and trained, each also 16 sofs codes
-# towards zero, and the VTGAs' output R and C from the nominal corner
+# The whole FFE's points at weights 0 and trained, with the VTGAs' inputs
+# and bias lines
 points_include() {
-  awk -v r="$extra_r" -v c="$extra_c" '
+  awk '
+    BEGIN { split("tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n ib_vtga0 ib_vtga1 ib_vtga2 ib_vtga3", input, " ") }
     $1 ~ /^((v|i)_[pn]|ib_sum|v0)_(zero|trained)$/ && NF == 2 { printf ".param %s=%s\n", $1, $2 }
-    $1 ~ /^v0_(zero|trained)_sofs$/ && NF == 3 { set = substr($1, 4); sub(/_sofs/, "", set)
-                                                printf ".param sofs_gain_code_%s=%s sofs_gain_v0_%s=%s\n", set, $2, set, $3 }
-    END { printf ".param extra_r=%s extra_c=%s\n", r, c }' "$1"
+    $1 ~ /^vtga_inputs_(zero|trained)$/ && NF == 13 { set = substr($1, 13)
+                                                    for (k = 1; k <= 12; k++) printf ".param %s_%s=%s\n", input[k], set, $(k + 1) }' "$1"
 }
 
 # The gated monitor pulse of the clock run, whose phase0 crosses 80 ps after
@@ -114,13 +114,13 @@ check_log() {
 # and gmin stepping from the walk's node sets. A seed that none solves
 # stops the bench.
 run_point() {
-  local netlist=$1 sigma=$2 impedance=${3:-0} nominal=${4:-} start starts="1 2 3"
+  local netlist=$1 sigma=$2 keep=${3:-0} nominal=${4:-} start starts="1 2 3"
   [[ -n $nominal ]] && starts="5 3 2 4"
   for start in $starts; do
     rm -f offset_point_nodes.new
     echo ".param ns_weights=0 ns_sign=0 ns_bit4=0" >offset_point_nodes.inc
     {
-      seed_include "$netlist" "$sigma" "$impedance"
+      seed_include "$netlist" "$sigma" "$keep"
       case $start in
         1|5) echo ".param start=$start"; echo ".options gminsteps=0" ;;
         2) echo ".param start=2"; echo ".options gminsteps=1 srcsteps=0" ;;
@@ -138,7 +138,7 @@ run_point() {
          ngspice -b "$decks/offset_point.sp" >walk.log 2>&1 || true
          solved walk.log 'point walked' && [[ -s offset_walk.raw ]] || continue
          walk_nodesets offset_walk.raw >offset_walk_nodes.inc
-         [[ -n $nominal ]] || { start=4; { seed_include "$netlist" "$sigma" "$impedance"; echo ".param start=4"; echo ".include offset_walk_nodes.inc"; } >offset_seed.inc; }
+         [[ -n $nominal ]] || { start=4; { seed_include "$netlist" "$sigma" "$keep"; echo ".param start=4"; echo ".include offset_walk_nodes.inc"; } >offset_seed.inc; }
          [[ -z $nominal ]] ||
            point_nodesets offset_walk.raw "$nominal/offset_point_zero.raw" "$nominal/offset_point_trained.raw" \
              >offset_point_nodes.new || continue ;;
@@ -146,7 +146,7 @@ run_point() {
     esac
     if [[ -s offset_point_nodes.new ]]; then
       mv offset_point_nodes.new offset_point_nodes.inc
-      { seed_include "$netlist" "$sigma" "$impedance"; echo ".param start=0"; echo ".options gminsteps=0"; } >offset_seed.inc
+      { seed_include "$netlist" "$sigma" "$keep"; echo ".param start=0"; echo ".options gminsteps=0"; } >offset_seed.inc
     fi
     ngspice -b "$decks/offset_point.sp" >point.log 2>&1 || true
     if solved point.log 'point complete'; then
@@ -176,7 +176,7 @@ walk_nodesets() {
       for (i = 0; i < count; i++) {
         n = name[i]; gsub(/^v\(|\)$/, "", n)
         if (kind[i] != "voltage" || n ~ /#|sweep/) continue
-        if (n ~ /^(vdd|vbsup|weights|zero|impedance|start|dly_walk|cal|dly[0-5]|w[0-3]_[0-4]|tap_en[0-3]|sofs[0-5])$/) continue
+        if (n ~ /^(vdd|vbsup|weights|zero|keep_points|start|dly_walk|cal|dly[0-5]|w[0-3]_[0-4]|tap_en[0-3]|sofs[0-5])$/) continue
         printf ".nodeset v(%s)=%s\n", n, value[point, i]
       }
     }' "$1"
@@ -202,10 +202,8 @@ run_replay() {
   run_deck "$decks/offset_replay.sp" replay.log "replay complete"
 }
 
-value_of() { awk -v n="$1" '$1 == n && NF >= 2 { print $2 }' "$2" | tail -n 1; }
-
 # ----------------------------------------------------------------------------
-# Nominal corner: VTGA output R and C, the trim step
+# Nominal corner: the trim step
 # ----------------------------------------------------------------------------
 mkdir -p nominal
 (
@@ -213,19 +211,7 @@ mkdir -p nominal
   netlist=$PWD/netlist.sp
   extra_instances=$extra_instances mismatch_netlist 1 "$netlist"
   run_point "$netlist" 0 1
-  awk '$1 == "vtga_g_low" { g = $2 } $1 == "vtga_b_high" { b = $2 }
-       END { if (g <= 0 || b <= 0) { print "VTGA output admittance not positive: " g " S, " b " S" > "/dev/stderr"; exit 1 }
-             printf "extra_r %.2f\nextra_c %.4e\n", 1 / g, b / (2 * 3.141592653589793 * 5e9) }' point.log >extra.txt \
-    || fail "VTGA output R and C not found"
-) || exit 1
-extra_r=$(value_of extra_r nominal/extra.txt)
-extra_c=$(value_of extra_c nominal/extra.txt)
-echo "vtga_output_r_ohm = $extra_r"
-echo "vtga_output_c_ff = $(awk -v c="$extra_c" 'BEGIN { printf "%.2f", c * 1e15 }')"
-
-(
-  cd nominal
-  run_replay "$PWD/netlist.sp" 0 1
+  run_replay "$netlist" 0 1
 ) || exit 1
 trim_lsb_mv=$(awk -v c="$lsb_codes" '$1 == "residuals" { e = $2; o = $3 } $1 == "levels" { le = $2; lo = $3 }
   END { printf "%.4f", ((le + e) - (lo + o)) / (2 * c) }' nominal/replay.log)
@@ -324,10 +310,14 @@ echo "retried_starts = $(echo $retried | wc -w)"
 # ----------------------------------------------------------------------------
 # Dynamic run of the worst seed
 # ----------------------------------------------------------------------------
-# The whole FFE and the slicers at the calibrated weight-0 codes, then the
-# weights, sofs and both trims step to their final codes at once, the
-# logic's SETTLE later the summing node is read, and a slow current ramp
-# crosses both replay flips.
+# The whole FFE and the slicers at the trained weights and the final sofs
+# with the calibrated trims, then both trims step to their final codes at
+# once, the logic's SETTLE later the summing node is read, and a slow
+# current ramp crosses both replay flips. The logic sets the weights and
+# walks sofs one code a measure well before the trim walks whose decisions
+# fix the trims, so neither is stepped here. A step from weight 0 left
+# level_cm up to 35 mV from its settled point when SETTLE ended (design
+# failures 8.23).
 # A dynamic run that fails leaves its figure out, so its row fails as not
 # measured while the trimmed figures stand.
 worst=$(value trimmed_worst_seed figures.txt)
@@ -335,13 +325,13 @@ mkdir -p dynamic
 if (
   cd dynamic
   { seed_include "../seed$worst/netlist.sp" "$dvt_sigma"; points_include "../seed$worst/point.log"; } >offset_seed.inc
-  read -r _ c0 c1 s _ st t0 t1 _ <"../seed$worst/row.txt"
+  read -r _ c0 c1 _ _ st t0 t1 _ <"../seed$worst/row.txt"
   read -r ie io <<<"$(awk '$1 == "currents" { print $2, $3 }' "../seed$worst/replay.log")"
   read -r le lo re ro <<<"$(awk '$1 == "levels" { l = $2 " " $3 } $1 == "residuals" { r = $2 " " $3 } END { print l, r }' "../seed$worst/replay.log")"
   step_ps=1000
   ramp_from=$(( step_ps + settle_ps ))
   ramp_cycles=40
-  dynamic_include "$c0 $c1 $s" "$t0 $t1 $st" "$ie" "$io" "$step_ps" "$ramp_from" "$ramp_cycles" >offset_dynamic.inc
+  dynamic_include "$c0 $c1 $st" "$t0 $t1 $st" "$ie" "$io" "$step_ps" "$ramp_from" "$ramp_cycles" >offset_dynamic.inc
   run_deck "$decks/offset_dynamic.sp" dynamic.log "dynamic complete"
   dynamic_figures offset_dynamic.txt "$ramp_from" "$ramp_cycles" "$le" "$lo" "$re" "$ro" >figures.txt
 ); then

@@ -108,19 +108,14 @@ xmon  sum_p sum_n zero zero zero zero zero zero zero mon_q mon_q_b vdd 0 monitor
 Cdeven d_even 0 3f
 Cdodd  d_odd  0 3f
 Cmon   mon_q  0 3f
-
-* summing-node probe for the VTGA output admittance, nominal run only
-Iprobe sum_n sum_p dc 0 ac 1
-Vimpedance impedance 0 {impedance}
-Vstart     start     0 {start}
+Vstart start  0 {start}
+* the nominal corner keeps its points as raw files for the seeds' node sets
+Vkeep  keep_points 0 {keep_points}
 
 .control
 let supply = @vdd[dc]
-let toward = 0
-let signv = 0
-let code16 = 0
 let first = @vstart[dc]
-let flag = @vimpedance[dc]
+let flag = @vkeep[dc]
 set supply = "$&supply"
 
 * ----------------------------------------------------------------------------
@@ -162,33 +157,7 @@ echo i_p_zero $&i_p
 echo i_n_zero $&i_n
 echo bias_zero $&bias
 echo ib_sum_zero $&ib_sum
-
-* sofs gain: 16 codes towards zero from the point above. Each reset reads
-* the node sets again at the new codes.
-let const.toward = v0 gt 0
-let const.signv = toward * $supply
-let const.code16 = 16 - 32 * toward
-alterparam ns_sign = $&const.toward
-alterparam ns_bit4 = 1
-reset
-alter vsofs5 dc = $&signv
-alter vsofs4 dc = $supply
-op
-let v0s = v(sum_p) - v(sum_n)
-echo v0_zero_sofs $&code16 $&v0s
-alterparam ns_sign = 0
-alterparam ns_bit4 = 0
-reset
-if flag gt 0.5
-  ac lin 1 100meg 100meg
-  let y = (i(vmeas0p) + i(vmeas1p) + i(vmeas2p) + i(vmeas3p)) / v(sum_p)
-  let g = real(y)
-  echo vtga_g_low $&g
-  ac lin 1 5g 5g
-  let y = (i(vmeas0p) + i(vmeas1p) + i(vmeas2p) + i(vmeas3p)) / v(sum_p)
-  let b = imag(y)
-  echo vtga_b_high $&b
-end
+echo vtga_inputs_zero $&tap0_p $&tap0_n $&tap1_p $&tap1_n $&tap2_p $&tap2_n $&tap3_p $&tap3_n $&ib_vtga0 $&ib_vtga1 $&ib_vtga2 $&ib_vtga3
 
 * ----------------------------------------------------------------------------
 * Trained codes
@@ -213,20 +182,7 @@ echo v_n_trained $&v_n
 echo i_p_trained $&i_p
 echo i_n_trained $&i_n
 echo ib_sum_trained $&ib_sum
-
-* sofs gain: 16 codes towards zero from the point above
-let const.toward = v0 gt 0
-let const.signv = toward * $supply
-let const.code16 = 16 - 32 * toward
-alterparam ns_sign = $&const.toward
-alterparam ns_bit4 = 1
-reset
-alter vweights dc = $supply
-alter vsofs5 dc = $&signv
-alter vsofs4 dc = $supply
-op
-let v0s = v(sum_p) - v(sum_n)
-echo v0_trained_sofs $&code16 $&v0s
+echo vtga_inputs_trained $&tap0_p $&tap0_n $&tap1_p $&tap1_n $&tap2_p $&tap2_n $&tap3_p $&tap3_n $&ib_vtga0 $&ib_vtga1 $&ib_vtga2 $&ib_vtga3
 echo point complete
 .endc
 .end

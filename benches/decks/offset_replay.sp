@@ -57,10 +57,6 @@ let qd = 0
 let nd = 0
 let self_p = 0
 let mutual_p = 0
-let gset = 0
-let gain_code = vector(2) * 0
-let gain_true = vector(2) * 0
-let sofs_gain = vector(2)
 let walk_start = 0
 let walk_dir = 0
 let walk_last = 0
@@ -147,31 +143,6 @@ while set lt 1.5
   let set = set + 1
 end
 
-* The summing load on tap currents moves with sofs by a few per cent less
-* than the whole FFE, so the sofs part of the node is scaled by the whole
-* FFE's own move over 16 codes towards zero, at each weight set.
-setcirc 1
-let const.gain_code[0] = @vzero_code[dc]
-let const.gain_true[0] = @vzero_gain[dc] * 1e3
-let const.gain_code[1] = @vtrained_code[dc]
-let const.gain_true[1] = @vtrained_gain[dc] * 1e3
-setcirc 2
-setplot const
-let gset = 0
-while gset lt 1.5
-  let trainedv = gset * supply
-  let code = gain_code[gset]
-  alter vtrained dc = $&trainedv
-  alter vsofs_code dc = $&code
-  op
-  let base = 31 + 63 * gset
-  let moved = (v(sum_p) - v(sum_n)) * 1e3 - (node_p[base] - node_n[base]) * 1e3
-  let const.sofs_gain[gset] = gain_true[gset] / moved
-  let gain = const.sofs_gain[gset]
-  let gc = gain_code[gset]
-  echo sofs_gain $&gset $&gc $&gain
-  let const.gset = gset + 1
-end
 alter vtrained dc = 0
 alter vsofs_code dc = 0
 destroy all
@@ -257,10 +228,8 @@ while finished lt 0.5
   alterparam ns_cal = $&cal_on
   reset
   let set = trained_on
-  let base = 31 + 63 * set
-  let swing = (node_p[index] - node_n[index]) - (node_p[base] - node_n[base])
-  let vp = node_p[index] + (sofs_gain[set] - 1) * swing / 2
-  let vn = node_n[index] - (sofs_gain[set] - 1) * swing / 2
+  let vp = node_p[index]
+  let vn = node_n[index]
   let zs = r_side[set]
   let zm = h_side[set]
   let zc = node_c[set]
@@ -625,10 +594,13 @@ end
 * Residuals by bisection on the final codes, one continued run
 * ----------------------------------------------------------------------------
 * Only the input current moves now, which leaves every slow node where it
-* was, so one run carries both bisections. The run stops 70 ps after each
-* slicer's decision, reads it, and sets the next current, which has 90 ps to
-* settle before that slicer's next decision. The level is read at the
-* third decisions, after the start-up of design failures 8.10.
+* was, so one run carries both bisections. The run stops 70 ps after a
+* slicer's decision, reads it, and sets the next current, which then holds
+* for two of that slicer's cycles, and only the second decision is read.
+* Near the flip the output latch is still moving when the run stops, so a
+* read one cycle after a step gave the decision taken before it (design
+* failures 8.21). The level is read at the third decisions, after the
+* start-up of design failures 8.10.
 let index = sofs + 31 + 63 * trained_on
 if known[index] lt 0.5
   setcirc 2
@@ -650,10 +622,8 @@ alterparam ns_thr = $&thr
 alterparam ns_cal = 0
 reset
 let set = trained_on
-let base = 31 + 63 * set
-let swing = (node_p[index] - node_n[index]) - (node_p[base] - node_n[base])
-let vp = node_p[index] + (sofs_gain[set] - 1) * swing / 2
-let vn = node_n[index] - (sofs_gain[set] - 1) * swing / 2
+let vp = node_p[index]
+let vn = node_n[index]
 let zs = r_side[set]
 let zm = h_side[set]
 let zc = node_c[set]
@@ -698,7 +668,7 @@ while (const.done lt 0.5) and (const.attempt lt 4.5)
   setplot const
   delete all
   let stops = 0
-  while stops lt 64
+  while stops lt 128
     let even_stop = (90 + 160 * (stops + 2)) * 1e-12
     let odd_stop = (170 + 160 * (stops + 2)) * 1e-12
     stop when time = $&even_stop
@@ -725,7 +695,7 @@ while (const.done lt 0.5) and (const.attempt lt 4.5)
     let const.plain_retries = const.plain_retries + 1
     echo plain_retry at the residual run
   end
-  tran 1p 10500p 0 $&const.step_limit
+  tran 1p 21000p 0 $&const.step_limit
   let const.started_run = 0
   let const.started_run = length(time) gt 1
   if const.started_run gt 0.5
@@ -740,7 +710,7 @@ while (const.done lt 0.5) and (const.attempt lt 4.5)
     setplot $residual_plot
     let now = time[length(time) - 1]
     * a run that stops short of its next stop or ends has failed
-    if (now gt 10.4e-9) or (now lt const.last_stop + 1e-12)
+    if (now gt 20.9e-9) or (now lt const.last_stop + 1e-12)
       echo residual search stopped at $&now s
       let const.done = 2
     end
@@ -761,7 +731,7 @@ while (const.done lt 0.5) and (const.attempt lt 4.5)
       let const.decisions = const.decisions + 1
       setplot const
       echo decision $&decisions search 7 slicer $&slicer inject_ua $&inject node_mv $&nd q $&qd
-      let wanted = wanted + 160e-12
+      let wanted = wanted + 320e-12
       if step_ua lt 0.5
         let level = nd
         let start_q = qd

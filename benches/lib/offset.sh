@@ -82,7 +82,7 @@ point_nodesets() {
       for (i = 0; i < count[1]; i++) {
         key = name[1, i]; n = key; gsub(/^v\(|\)$/, "", n)
         if (kind[1, i] != "voltage" || n ~ /#|sweep/) continue
-        if (n ~ /^(vdd|vbsup|weights|zero|impedance|start|dly_walk|cal|dly[0-5]|w[0-3]_[0-4]|tap_en[0-3]|sofs[0-5])$/) continue
+        if (n ~ /^(vdd|vbsup|weights|zero|keep_points|start|dly_walk|cal|dly[0-5]|w[0-3]_[0-4]|tap_en[0-3]|sofs[0-5])$/) continue
         if (!((2, key) in value) || !((3, key) in value)) { print "no nominal value of " n > "/dev/stderr"; exit 1 }
         move = value[3, key] - value[2, key]
         if (n == "xsum.sofs5_b")    printf ".nodeset v(%s)={vdd * (1 - ns_sign)}\n", n
@@ -132,9 +132,10 @@ replay_nodesets() {
 # Dynamic run
 # ----------------------------------------------------------------------------
 # Code bits that hold their start codes until step_ps and then take the
-# final codes over 10 ps, the weights with them, and a differential current
-# that steps to the low end of a ramp 40 ps after ramp_ps and rises to the
-# high end over the ramp's cycles. Codes are "ofs0 ofs1 sofs".
+# final codes over 10 ps, the weights at their trained codes throughout,
+# and a differential current that steps to the low end of a ramp 40 ps
+# after ramp_ps and rises to the high end over the ramp's cycles. Codes are
+# "ofs0 ofs1 sofs".
 dynamic_include() {
   local start=($1) final=($2) even_ua=$3 odd_ua=$4 step_ps=$5 ramp_ps=$6 cycles=$7
   local names=(ofse ofso sofs) index bit from to
@@ -147,7 +148,7 @@ dynamic_include() {
     done
   done
   echo "Vcal cal 0 0"
-  echo "Vweights weights 0 PWL(0 0 ${step_ps}p 0 $(( step_ps + 10 ))p $SIGNOFF_VDD)"
+  echo "Vweights weights 0 $SIGNOFF_VDD"
   awk -v e="$even_ua" -v o="$odd_ua" -v r="$ramp_ps" -v n="$cycles" 'BEGIN {
       low = (e < o ? e : o) - 8; high = (e > o ? e : o) + 8
       printf "Iinject sum_n sum_p PWL(0 0 %dp 0 %dp %ge-6 %dp %ge-6)\n", r, r + 40, low, r + n * 160, high
