@@ -89,12 +89,13 @@ run_deck() {
   check_log "$log" "$marker"
 }
 
-# The replay solves a failed start again with the other solver, runs a
-# decision that stops short again, and stops itself when the retries fail
-# as well, so the messages of such runs are passed over in its log.
+# The replay solves a failed start or summing point again with the other
+# solver, runs a decision that stops short again, and stops itself when the
+# retries fail as well, so the messages of such runs are passed over in its
+# log.
 check_log() {
   local log=$1 marker=$2 retried='Transient op failed, timestep too small|operating point could not be simulated successfully|initial timepoint: trouble with node|tran simulation\(s\) aborted|RHS "length\(time\) gt 1" invalid'
-  [[ $log == replay.log ]] && retried="$retried|TRAN: +Timestep too small"
+  [[ $log == replay.log ]] && retried="$retried|(TRAN|OP): +Timestep too small|op simulation\\(s\\) aborted|vector sum_p is not available|RHS \"length\\(v\\(sum_p\\)\\) gt 0\" invalid"
   if grep -Ev "$retried" "$log" |
      grep -Eiq '^(error|fatal)|simulation\(s\) aborted|timestep too small|no such|mismatched|interrupted due to error|out of interval|invalid'; then
     fail "ngspice reported an error (see $PWD/$log)"

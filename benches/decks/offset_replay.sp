@@ -81,6 +81,7 @@ let r_side = vector(2) * 0
 let h_side = vector(2) * 0
 let plain_sides = 0
 let plain_retries = 0
+let sum_ok = 0
 let stop_time = 0
 let step_limit = 4e-12
 let retry_steps = vector(5)
@@ -219,17 +220,28 @@ while finished lt 0.5
   * --------------------------------------------------------------------------
   * Summing node at the present sofs and weights, solved once a code
   * --------------------------------------------------------------------------
+  * A point that fails is solved again with KLU, and one that fails again
+  * stops the replay, because its node would stand at 0 V.
   let index = sofs + 31 + 63 * trained_on
   if known[index] lt 0.5
     setcirc 2
     let trainedv = trained_on * supply
     alter vtrained dc = $&trainedv
     alter vsofs_code dc = $&sofs
+    setplot const
     op
-    if length(v(sum_p)) lt 1
+    let const.sum_ok = 0
+    let const.sum_ok = length(v(sum_p)) gt 0
+    if const.sum_ok lt 0.5
+      echo retried_op at summing point $&sofs
       option klu
       op
       option sparse
+      let const.sum_ok = length(v(sum_p)) gt 0
+    end
+    if const.sum_ok lt 0.5
+      echo summing point failed
+      quit 1
     end
     let const.node_p[index] = v(sum_p)
     let const.node_n[index] = v(sum_n)
@@ -519,11 +531,20 @@ while finished lt 0.5
             let trainedv = trained_on * supply
             alter vtrained dc = $&trainedv
             alter vsofs_code dc = $&step_code
+            setplot const
             op
-            if length(v(sum_p)) lt 1
+            let const.sum_ok = 0
+            let const.sum_ok = length(v(sum_p)) gt 0
+            if const.sum_ok lt 0.5
+              echo retried_op at summing point $&step_code
               option klu
               op
               option sparse
+              let const.sum_ok = length(v(sum_p)) gt 0
+            end
+            if const.sum_ok lt 0.5
+              echo summing point failed
+              quit 1
             end
             let const.node_p[step_slot] = v(sum_p)
             let const.node_n[step_slot] = v(sum_n)
@@ -635,7 +656,21 @@ if known[index] lt 0.5
   let trainedv = trained_on * supply
   alter vtrained dc = $&trainedv
   alter vsofs_code dc = $&sofs
+  setplot const
   op
+  let const.sum_ok = 0
+  let const.sum_ok = length(v(sum_p)) gt 0
+  if const.sum_ok lt 0.5
+    echo retried_op at summing point $&sofs
+    option klu
+    op
+    option sparse
+    let const.sum_ok = length(v(sum_p)) gt 0
+  end
+  if const.sum_ok lt 0.5
+    echo summing point failed
+    quit 1
+  end
   let const.node_p[index] = v(sum_p)
   let const.node_n[index] = v(sum_n)
   let const.known[index] = 1
