@@ -85,11 +85,11 @@ MODEL_RUN   := build/signoff/hairline.sim.model/spec/model/tt
 model-tt: model
 	signoff sim $(CONFIG) model --corner tt
 
-# One corner-run of the offset bench with its 32 seeds outside the sign-off
-# run (make offset-sweep CORNER=ss_cold).
+# The offset bench takes four of its 32 seeds in the sign-off run. The whole
+# sweep is run here, one corner at a time (make offset-sweep CORNER=ss_cold).
 CORNER ?= tt
 offset-sweep:
-	signoff sim $(CONFIG) offset --corner $(CORNER) --out $(BUILD)/offset-sweep-$(CORNER)
+	OFFSET_SEEDS=32 signoff sim $(CONFIG) offset --corner $(CORNER) --out $(BUILD)/offset-sweep-$(CORNER)
 
 plots: model
 	$(MODEL)/channel/hl_channel response long $(BUILD)/long.csv

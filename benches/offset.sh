@@ -10,8 +10,12 @@ dir=${SIGNOFF_DIR:?}
 source "$root/benches/lib/bench.sh"
 source "$root/benches/lib/offset.sh"
 
-seeds=32
-seed_list=$(seq 1 $seeds)
+# A seed costs about 50 CPU s and the dynamic run about 210 s, so the
+# sign-off run takes the first four of the 32 fixed seeds, and make
+# offset-sweep runs all of them.
+seeds=${OFFSET_SEEDS:-4}
+(( seeds >= 1 && seeds <= 32 )) || fail "OFFSET_SEEDS must be 1 to 32"
+seed_list=$(seq 1 "$seeds")
 [[ -n ${OFFSET_SEED_LIST:-} ]] && seed_list=$OFFSET_SEED_LIST   # chosen seeds for manual runs only
 dvt_sigma=15m            # threshold sigma of every device
 reach_ua=600             # widest residual search, about 250 mV
@@ -319,8 +323,8 @@ echo "retried_starts = $(echo $retried | wc -w)"
 # fix the trims, so neither is stepped here. A step from weight 0 left
 # level_cm up to 35 mV from its settled point when SETTLE ended (design
 # failures 8.23).
-# A dynamic run that fails leaves its figure out, so its row fails as not
-# measured while the trimmed figures stand.
+# A dynamic run that fails at every step leaves its figures out, so its row
+# fails as not measured while the trimmed figures stand.
 worst=$(value trimmed_worst_seed figures.txt)
 mkdir -p dynamic
 if (
@@ -332,9 +336,22 @@ if (
   step_ps=1000
   ramp_from=$(( step_ps + settle_ps ))
   ramp_cycles=40
-  dynamic_include "$c0 $c1 $st" "$t0 $t1 $st" "$ie" "$io" "$step_ps" "$ramp_from" "$ramp_cycles" >offset_dynamic.inc
-  run_deck "$decks/offset_dynamic.sp" dynamic.log "dynamic complete"
-  dynamic_figures offset_dynamic.txt "$ramp_from" "$ramp_cycles" "$le" "$lo" "$re" "$ro" >figures.txt
+  dynamic_include "$c0 $c1 $st" "$t0 $t1 $st" "$ie" "$io" "$step_ps" "$ramp_from" "$ramp_cycles" >offset_dynamic.base
+  # A run that stops on a time step too small (ff_cold, node ibias_in) is
+  # run again with KLU at 3 ps and then 2 ps.
+  for limit_ps in 4 3 2; do
+    {
+      sed -E "s/^(\.tran .* 0 )4p$/\1${limit_ps}p/" offset_dynamic.base
+      if (( limit_ps < 4 )); then echo ".options klu"; fi
+    } >offset_dynamic.inc
+    ngspice -b "$decks/offset_dynamic.sp" >dynamic.log 2>&1 || true
+    (check_log dynamic.log "dynamic complete") 2>/dev/null && break
+    mv dynamic.log "dynamic.step${limit_ps}.log"
+    echo "dynamic run of seed $worst retried after ${limit_ps} ps" >&2
+  done
+  [[ -f dynamic.log ]] || exit 1
+  echo "dynamic_step_ps = $limit_ps" >figures.txt
+  dynamic_figures offset_dynamic.txt "$ramp_from" "$ramp_cycles" "$le" "$lo" "$re" "$ro" >>figures.txt
 ); then
   echo "dynamic_seed = $worst"
   cat dynamic/figures.txt
