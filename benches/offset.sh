@@ -171,12 +171,7 @@ solved() {
 # node sets from the last point of an ASCII raw file, voltages of the
 # circuit's own nodes only
 walk_nodesets() {
-  awk '
-    /^Variables:/ { names = 1; next }
-    /^Values:/    { names = 0; values = 1; next }
-    names && NF >= 3 { name[$1] = $2; kind[$1] = $3; count = $1 + 1; next }
-    values && NF == 2 { k = 0; point = $1; value[point, k++] = $2; next }
-    values && NF == 1 { value[point, k++] = $1 }
+  awk "$raw_points"'
     END {
       for (i = 0; i < count; i++) {
         n = name[i]; gsub(/^v\(|\)$/, "", n)

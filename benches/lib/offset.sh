@@ -59,6 +59,16 @@ mismatch_netlist() {
     }' "$SIGNOFF_NETLIST" >"$out" || fail "mismatch netlist of seed $seed failed"
 }
 
+# awk rules that read an ASCII raw file into name[i], kind[i] and
+# value[point, i], with count variables and the last point in point
+raw_points='
+    /^Variables:/ { names = 1; next }
+    /^Values:/    { names = 0; values = 1; next }
+    names && NF >= 3 { name[$1] = $2; kind[$1] = $3; count = $1 + 1; next }
+    values && NF == 2 { k = 0; point = $1; value[point, k++] = $2; next }
+    values && NF == 1 { value[point, k++] = $1 }
+'
+
 # ----------------------------------------------------------------------------
 # Node sets of the whole-FFE points
 # ----------------------------------------------------------------------------
@@ -102,12 +112,7 @@ point_nodesets() {
 # falls back to gmin stepping. Driven nodes and the summing node are left
 # free.
 replay_nodesets() {
-  awk '
-    /^Variables:/ { names = 1; next }
-    /^Values:/    { names = 0; values = 1; next }
-    names && NF >= 3 { name[$1] = $2; kind[$1] = $3; count = $1 + 1; next }
-    values && NF == 2 { k = 0; point = $1; value[point, k++] = $2; next }
-    values && NF == 1 { value[point, k++] = $1 }
+  awk "$raw_points"'
     END {
       code["xeven"] = "ns_ofse"; code["xodd"] = "ns_ofso"; code["xmon"] = "ns_thr"
       print ".param ns_ofse=0 ns_ofso=0 ns_thr=0 ns_cal=0"
