@@ -320,9 +320,15 @@ echo "retried_starts = $(echo $retried | wc -w)"
 # failures 8.23).
 # A dynamic run that fails at every step leaves its figures out, so its row
 # fails as not measured while the trimmed figures stand.
+# The cross-check is held at nominal wire loads, so a doubled-wire run
+# leaves it out.
+wscale=$(awk -F= 'tolower($1) ~ /^\.param +wscale *$/ { print $2 + 0 }' "$SIGNOFF_HEADER" | tail -n 1)
+[[ -n $wscale ]] || fail "no wscale in $SIGNOFF_HEADER"
 worst=$(value trimmed_worst_seed figures.txt)
 mkdir -p dynamic
-if (
+if [[ $wscale != 1 ]]; then
+  echo "dynamic run left out at wscale $wscale" >&2
+elif (
   cd dynamic
   { seed_include "../seed$worst/netlist.sp" "$dvt_sigma"; points_include "../seed$worst/point.log"; } >offset_seed.inc
   read -r _ c0 c1 _ _ st t0 t1 _ <"../seed$worst/row.txt"

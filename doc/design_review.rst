@@ -79,7 +79,9 @@ The first review produced twelve findings.
        transient; the majority stays in the logic.
      - offset bench: ``cpu_seconds`` at every corner. The estimate was low
        (finding C3), and the two-cycle step is shorter than the trim legs
-       need (C2).
+       need (C2). The replay of settled points now decides each step once
+       from its settled point, at 1,494 to 2,167 CPU s a 32-seed corner-run
+       (design failures, sections 8.26, 8.27 and 8.31).
    * - R8
      - A fixed switched-load fine delay either overlaps the next phase at ss or
        leaves a hole at ff.
@@ -342,11 +344,13 @@ covers it.
      - moderate
      - A replay of settled points was built and cost more, about 4 CPU
        minutes a seed (design failures, section 8.9). A second replay on a
-       Thevenin summing node costs about 1 CPU s a decision and 35 to 55 CPU
-       minutes for 32 seeds (section 8.17), still over the budget, and is
-       kept on a side branch. The stepped bench runs one seed at a time with
-       the first four of its 32 seeds in the sign-off run, and the whole
-       sweep is ``make offset-sweep``.
+       Thevenin summing node cost about 1 CPU s a decision and 35 to 55 CPU
+       minutes for 32 seeds (section 8.17). The third solves every decision
+       and whole-FFE point by Newton from node sets and decides the sofs walk
+       only where it can end (sections 8.26 and 8.27), at 1,494 to 2,167 CPU
+       s a 32-seed corner-run, still over the budget (section 8.31). It is
+       the sign-off run's offset bench with seeds 1 to 4, and the whole sweep
+       is ``make offset-sweep``.
      - offset bench: ``cpu_seconds`` and ``seeds`` at every corner; the CPU
        table of datasheet section 7.9.
    * - R21
@@ -355,27 +359,35 @@ covers it.
        left 77.5 mV. Flips after an operating point differed from the stepped
        sequence by up to 25 mV at ff_cold.
      - serious
-     - Open. The replay showed that first decisions after an operating
-       point are off by about 1 mV a trim code (design failures, section
-       8.10), that the two data slicers kick each other by up to 2 mV
-       (section 5.14), and that level_cm lags the common-mode step at
-       ss_cold beyond the SETTLE wait (section 5.15). The second replay's
-       dynamic run differed from it by 0.51 to 4.96 mV with level_cm nearly
-       still (section 8.17), so a further cause is open. No circuit fix is
-       made yet.
-     - offset bench rows, pending; the replay's dynamic runs at ff_cold seed
-       2 and ss_cold seed 4 (side branch).
+     - The replay showed that first decisions after an operating point are
+       off by about 1 mV a trim code (design failures, section 8.10), that
+       the two data slicers kick each other by up to 2 mV (section 5.14), and
+       that level_cm lags the common-mode step at ss_cold beyond the SETTLE
+       wait (section 5.15). The dynamic cross-check's remaining differences
+       are explained: the residual bisections read the latch a cycle late
+       (section 8.21), the sofs scaling put the node up to 0.66 mV off
+       (section 8.22), and the dynamic run stepped from weight 0, which the
+       logic does long before its trim walks (section 8.23). The worst of
+       seeds 1 to 4 agrees within 0.06 mV at ss_hot and 0.36 mV at ss_cold.
+       tt seed 4 is 1.09 mV off from level_cm after a trim sign change, and
+       at ff_cold the flips depend on the time step (section 8.24). No
+       circuit fix is made yet.
+     - offset bench: ``offset_dynamic_agreement`` at every corner, pending;
+       dynamic runs outside CI at tt seed 4, ss_cold seed 4 with doubled
+       wires and ff_cold seed 2 (sections 8.23 and 8.24).
    * - R21a
      - The whole-FFE operating point of ff_cold seed 12 at weight 0 is
        found by neither source nor gmin stepping, so the bench stopped at
        ff_cold.
      - moderate
-     - Open. The loops bench solves the same point with gmin stepping
-       started at once and KLU (design failures, sections 8.7 and 8.12). The
-       sign-off run's four seeds do not include seed 12. The second replay's
-       DC walk from dly 0 reaches the weight-0 point but not the trained one
-       (section 8.19).
-     - loops bench at ff_cold; ``make offset-sweep CORNER=ff_cold``.
+     - The loops bench solves the same point with gmin stepping started at
+       once and KLU (design failures, sections 8.7 and 8.12). In the replay
+       the walk of the delay code from dly 0 reaches the weight-0 point, and
+       all four points, the trained one included, converge by Newton from
+       node sets built on the walk's last point (section 8.29). The sign-off
+       run's four seeds do not include seed 12.
+     - loops bench at ff_cold; ``make offset-sweep CORNER=ff_cold`` (32
+       seeds, all points solved, section 8.31).
    * - R22
      - The offset bench clocked the monitor slicer on clk0 every cycle, where
        the lane clocks it every fourth cycle through its phase multiplexer,
@@ -385,9 +397,9 @@ covers it.
      - A kickback bench clocks the monitor as the lane does at every phase
        code and bounds the shift of each data slicer's threshold, against the
        monitor clock held still, at 2 mV, a quarter of the 8 mV offset limit.
-       The offset bench of the sign-off run still clocks the monitor from
-       clk0 on every cycle. Its replay, which clocks it as the lane does, is
-       kept off the main line (design failures, section 8.9).
+       The offset bench's replay clocks the monitor by the seed's own
+       phase_mux, fine_delay and monitor_clk pulse once in four cycles, as
+       the lane does (design failures, section 8.17).
      - kickback bench: ``monitor_kickback`` at every corner.
    * - R23
      - The delay-line gain loop compares a 35 mV replica step through single

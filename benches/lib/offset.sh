@@ -1,7 +1,7 @@
 # ============================================================================
 # offset.sh  seeded mismatch netlists and decks of the offset bench
 # ============================================================================
-# Sourced by benches/offset.sh after bench.sh.
+# Sourced by the offset and loops benches after bench.sh.
 
 # ----------------------------------------------------------------------------
 # Instances
@@ -20,6 +20,25 @@ ffe_instance_lines() {
 
 ffe_instances() {
   ffe_instance_lines | awk '{ printf "%s:%s ", $1, $NF }'
+}
+
+# The FFE's own instances, each on its seeded cell, with an ammeter between
+# every VTGA output and the summing node (loops bench)
+ffe_top() {
+  ffe_instance_lines | awk '
+    { emit($0) }
+    function emit(text,  field, n, i, out) {
+      n = split(text, field, " ")
+      for (i = 2; i < n; i++) if (field[i] == "vss") field[i] = "0"
+      if (field[n] == "vtga") {
+        printf "Vmeas_%s_p sum_p %s_p 0\n", field[1], field[1]
+        printf "Vmeas_%s_n sum_n %s_n 0\n", field[1], field[1]
+        field[4] = field[1] "_p"; field[5] = field[1] "_n"
+      }
+      out = field[1]
+      for (i = 2; i < n; i++) out = out " " field[i]
+      print out " " field[n] "_" field[1]
+    }'
 }
 
 # ----------------------------------------------------------------------------
