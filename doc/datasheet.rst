@@ -655,7 +655,7 @@ The two-tap FFE current is 0.47 of the four-tap current at tt (limit 0.55).
 ----------------------
 
 The FFE and slicer bench and the offset bench are run at the slow corners with
-nominal and doubled wire loads (CI sign-off run). The FFE bench uses the
+nominal and doubled wire loads (sign-off run of commit 94369b2). The FFE bench uses the
 least-squares codes of the link model for each wire load.
 
 .. list-table::
@@ -694,12 +694,12 @@ least-squares codes of the link model for each wire load.
      - -0.01
      - 0.30
    * - Worst slicer offset after trim, seeds 1 to 4 (mV)
-     - 3.05
-     - 3.05
-     - 0.00
-     - 25.5
-     - 17.2
-     - -8.3
+     - 2.78
+     - 4.01
+     - +1.23
+     - 13.3
+     - 14.1
+     - +0.8
      - 8 (not met at ss_cold)
 
 The FFE eye with doubled wires is larger than with nominal wires because the
@@ -707,41 +707,48 @@ least-squares fit picks other codes and another spacing for each load, not
 because the doubled loads help, so these shifts are not wire shifts. Since
 the FFE bench's tap runs moved from a 2 ps to a 5 ps step and the slicer wire
 loads were repaired (design failures, sections 11.9 and 5.13) the nominal fit
-at ss_hot chooses dly 31, and its eye fell from 32.0 to 24.1 mV. The worst offset at ss_cold moves with
-seed 4, whose summing node is still settling when it is read (section 7.5),
-not with the wire loads. The same codes at both loads are not yet compared.
+at ss_hot chooses dly 31, and its eye fell from 32.0 to 24.1 mV. The FFE
+eye at the same codes at both loads is not yet compared. The offset bench
+runs the trained codes of the corner at both loads, so its shifts are wire
+shifts. At ss_cold both loads put seed 3's sofs at its limit (section 7.5).
 
 7.5 Slicer offsets with mismatch
 --------------------------------
 
 The offset bench gives every device a threshold offset (delvtrand) drawn from a
 normal distribution of 15 mV sigma, with fixed seeds and the trained codes of
-the corner. The sign-off run takes seeds 1 to 4 of the 32, one at a time,
-because a seed costs 130 to 245 CPU s, and ``make offset-sweep`` runs all 32. The whole FFE with all three slicers gives the summing-node
-operating point at weight 0 and at the trained codes. A transient of the bias,
-the summing load, both data slicers and the monitor then runs the logic's
-searches with one decision a step: both trims with cal asserted, sofs against
-slicer 0 at weight 0, the monitor zero, sofs against slicer 0 at the trained
-codes, and a binary search of each trim at the trained codes. The last two
-stand in for the walks to errors, since a symmetric eye is centred where the
-slicer switches at zero signal. A decision is taken six clock cycles after a
-trim or threshold change and nine after a sofs change, so the legs and the
-offset DAC have settled, and every transient runs at a 4 ps step limit,
-because a 5 ps limit misjudges decisions near the threshold (design failures,
-section 8.4). In that transient the VTGAs are current sources at their
-operating-point currents with the output resistance and capacitance of the
-whole FFE, and the bench stops if the summing node of the two decks differs by
-more than 0.5 mV at either code set. The monitor is clocked from clk0 directly,
-so the capture-edge check of the monitor-zero step is left out.
+the corner, and replays the logic's searches from settled points. For each
+seed the whole FFE with all three slicers is solved at weight 0 and at the
+trained codes, and a summing-node deck that carries the seed's own VTGAs, held
+at those points, gives the node at every sofs code. Each decision of the
+cal, sofs, monitor-zero and re-centring searches then runs, in the logic's
+order and walk, on a deck of both data slicers, the monitor and the clock
+receivers. That deck is driven from the node's Thevenin equivalent and starts
+from its operating point at the decision's own codes, and the second decision
+after that point is read (design failures, section 8.10). The monitor is
+clocked by the seed's own phase_mux, fine_delay and monitor_clk pulse once in
+four cycles, as in the lane. The re-centring walk of sofs takes the node at
+every code and decides only where the walk can end (section 8.27).
 
-The residual offset of a data slicer is the summing-node differential at which
-its decision changes, found on a ramp with the final codes held from the
-operating point, less the trained summing node without the ramp. A flip beyond
-±10 mV is found again on a ±150 mV ramp. The untrimmed figure is an estimate:
-the flip on the final codes plus the final trim times the nominal trim step,
-less the trained summing node at sofs 0.
+The residual offset of each data slicer is found on the final codes by
+bisection of a current into the summing node, in one continued run, with each
+current held for two of that slicer's cycles (section 8.21). The untrimmed
+figure is an estimate: the flip on the final codes plus the final trim times
+the nominal trim step, less the trained summing node at sofs 0.
 
-The table gives the four seeds of the sign-off run of commit 15d09b9, on the
+A whole-FFE run of the corner's worst seed checks the replay. It starts
+settled at the trained weights and the final sofs with the calibrated trims,
+steps both trims to their final codes, waits the logic's SETTLE (10.24 ns) and
+crosses both flips on a slow current ramp. Its summing node and both flips must
+agree with the replay within 0.5 mV (project row offset_dynamic_agreement). A
+run that stops on a time step too small is run again with KLU at 3 ps and then
+2 ps.
+
+A seed costs about 50 CPU s and the dynamic run about 210 s, so the sign-off
+run takes seeds 1 to 4 of the 32, and ``make offset-sweep`` runs all of them
+(design failures, section 8.31).
+
+The table gives seeds 1 to 4 in the sign-off run of commit 94369b2, on the
 trained codes of the climb (section 7.2), at nominal and doubled wire loads.
 
 .. list-table::
@@ -756,73 +763,73 @@ trained codes of the climb (section 7.2), at nominal and doubled wire loads.
      - ss_cold, wires doubled
      - Limit
    * - Worst residual offset of a data slicer (mV)
-     - 8.02 (seed 4)
-     - 3.45 (seed 2)
-     - 54.3 (seed 4)
-     - 29.8 (seed 2)
-     - 3.02 (seed 3)
-     - 8.20 (seed 3)
+     - 2.94 (seed 4)
+     - 2.78 (seed 2)
+     - 13.3 (seed 3)
+     - 11.0 (seed 3)
+     - 4.01 (seed 3)
+     - 14.1 (seed 3)
      - 8
    * - Worst untrimmed offset, estimate (mV)
-     - 217.1
-     - 175.4
-     - 233.4
-     - 196.2
-     - 177.4
-     - 234.4
+     - 214.6
+     - 176.2
+     - 236.5
+     - 208.9
+     - 176.6
+     - 235.4
      - reported
    * - Seeds with a search ending at ±31
+     - 1
      - 0
-     - 0
-     - 1 (sofs at the trained codes)
-     - 1 (sofs at the trained codes)
-     - 0
-     - 1 (sofs at the trained codes)
-     -
-   * - Worst monitor zero (mV)
-     - beyond 10
-     - 2.4
-     - beyond 10
-     - beyond 10
-     - 3.3
-     - beyond 10
+     - 1
+     - 1
+     - 1
+     - 1
      -
    * - Nominal trim step (mV)
-     - 3.80
-     - 3.55
-     - 3.06
-     - 3.93
-     - 3.55
-     - 3.06
+     - 3.83
+     - 3.59
+     - 3.22
+     - 3.98
+     - 3.50
+     - 3.10
      -
-   * - Transients retried at a finer step
-     - 0
-     - 0
-     - 0
-     - 4
-     - 0
-     - 0
-     -
-   * - CPU time of the bench (s)
-     - 593
-     - 541
-     - 656
-     - 971
-     - 571
-     - 621
+   * - Dynamic run against the replay (mV)
+     - 1.09 (seed 4)
+     - 0.06 (seed 2)
+     - 0.36 (seed 3)
+     - not measured (seed 3)
+     - not run
+     - not run
+     - 0.5 (project row)
+   * - CPU per corner-run (s)
+     - 578
+     - 498
+     - 612
+     - 665
+     - 196
+     - 338
      -
 
-Seed 4 at ss_cold repeats the bench artefact described below, and seed 3
-ends its sofs search at the trained codes at its limit at ss_cold and ff_cold,
-because the climb takes w0 and w1 to +15 and the delay lines' offsets reach
-the summing node through them (design failures, section 5.18). On the codes
-before the climb the same four seeds gave 4.48, 3.05, 25.5 and 20.0 mV, and
-3.05 and 17.2 mV with doubled wires. Seed 12, whose whole-FFE point at ff_cold
-did not converge, is not among the four. The next
-table gives the 32-seed figures of the previous release's sign-off run (commit
-89a867b), made with the same bench before the slicer wire-load repair (design
-failures, section 5.13), with three seeds at a time. A 32-seed sweep of this
-release was not run.
+Seed 3 ends its sofs search at the trained codes at its limit at ss_cold and
+ff_cold, because the climb takes w0 and w1 to +15 and the delay lines' offsets
+reach the summing node through them (design failures, section 5.18), and its
+residuals of 13.3 and 11.0 mV are the misses. The dynamic run agrees with the
+replay within 0.06 mV at ss_hot and 0.36 mV at ss_cold. At tt seed 4 it
+differs by 1.09 mV, because the odd trim changes sign (1 to -10) and the hold
+charge of its switched legs leaves level_cm 2 mV high when SETTLE ends, which
+settled points do not carry (section 8.23). At ff_cold the run stopped on a
+time step too small at 4 ps, ran at 3 ps, and its flips lay beyond the ramp,
+8 uA past the replay's: the flips there depend on the time step, and about
+1 ps is needed (section 8.24). The monitor did not swing over its threshold
+range in one seed at ss_hot with doubled wires (section 5.16).
+
+The next table gives all 32 seeds from runs of the replay outside the sign-off
+run, with the cuts of sections 8.26 and 8.27 but before the residual reads,
+summing-node deck and dynamic run of sections 8.21 to 8.23, with four runs side
+by side. The dynamic run then still stepped from weight 0, so its differences
+are not those of the bench of the sign-off run. A 32-seed sweep of the bench as
+released was not run.
 
 .. list-table::
    :header-rows: 1
@@ -832,91 +839,46 @@ release was not run.
      - ss_hot
      - ss_cold
      - ff_cold
+     - ss_hot, wires doubled
+     - ss_cold, wires doubled
      - Limit
    * - Worst residual offset of a data slicer (mV)
-     - 7.0 (seed 7)
-     - 10.0 (seed 24)
-     - 77.5 (seed 4)
-     - not measured (20.0 on 12 seeds)
-     - 8 (met at tt)
+     - 11.1 (seed 25)
+     - 8.69 (seed 13)
+     - 13.7 (seed 3)
+     - 13.9 (seed 21)
+     - 8.71 (seed 13)
+     - 27.3 (seed 3)
+     - 8
    * - Residuals within 8 mV, of 64
-     - 64
+     - 62
+     - 61
      - 62
      - 60
-     - 19 of 24
+     - 61
+     - 60
      -
    * - Worst untrimmed offset, estimate (mV)
-     - 173.0
-     - 181.8
-     - 210.9
-     - not measured
+     - 215.7
+     - 180.3
+     - 249.9
+     - 207.0
+     - 182.5
+     - 263.5
      - reported
-   * - Trained summing node, rms over the seeds, at sofs 0 and after the search (mV)
-     - 62.4, 9.1
-     - 53.6, 7.8
-     - 76.5, 24.2
-     - 88.4, 14.2 (12 seeds)
-     -
-   * - Seeds with a search ending at ±31
-     - 0
-     - 1 (monitor threshold)
-     - 0
-     - not measured
-     -
-   * - Monitor zero within ±10 mV, of 32
-     - 22
-     - 27
-     - 22
-     - not measured
-     -
-   * - Nominal trim step (mV)
-     - 3.80
-     - 3.55
-     - 3.06
-     - 3.93
-     -
-   * - Reduced deck against the whole FFE, worst (mV)
-     - 0.19
-     - 0.003
-     - 0.004
-     - not measured
-     - 0.5 (bench check)
-   * - CPU time of the bench (s)
-     - 4846
-     - 4576
-     - 5240
-     - stopped at seed 12
-     -
+   * - CPU per corner-run (s)
+     - 1,624
+     - 1,494
+     - 1,899
+     - 2,167
+     - 1,541
+     - 1,820
+     - 600 (budget)
 
-In that run every residual at tt lies within 8 mV, and at ss_hot two
-residuals are 8.6 and 10.0 mV. At ss_cold one seed (seed 4) ends 77.5 and 61.0 mV off: its trained
-summing node at sofs 0 is 127.5 mV, the search of sofs at the trained codes
-moves sofs by 24 codes, and the summing node does not settle within the step
-(it moved from +4 to -120 mV over 2 ns), so slicer 0 is read on a moving node
-and the trims that follow are searched before the node and the levels have
-settled. With doubled wires the same seed ends at 16.0 mV. At ff_cold the whole
-FFE's operating point of seed 12 did not converge, so the bench stopped there
-and the rows are not measured (design failures, section 8.5). The monitor zero
-lies beyond ±10 mV in 5 to 10 seeds a corner. Its threshold is found at weight
-0 and checked about 0.5 ns after the summing node returns from the trained
-codes, and the cause is not yet analysed.
-
-A replay of settled points was built to bring all 32 seeds within 10 CPU
-minutes a corner and to clock the monitor as in the lane, but it cost about 4
-CPU minutes a seed and is kept off the main line (design failures, section
-8.9). A second replay, on a Thevenin summing node, cost 35 to 55 CPU minutes
-for 32 seeds, and its dynamic run differed from it by 0.51 to 4.96 mV
-(section 8.17), so it is kept off the main line too. On the codes before the
-climb it gave 8.72 mV at tt, 8.70 mV at ss_hot and 13.1 mV at ss_cold over 32
-seeds. Its runs explain part of the misses. A slicer's first decisions after an
-operating point are off by about 1 mV a trim code (section 8.10), the two data
-slicers kick each other's flips by up to 2 mV through the shared summing node
-(section 5.14), and at ss_cold seed 4 level_cm is still 41 mV from its settled
-point when the logic's SETTLE wait ends, so a dynamic run reads flips more
-than 1.5 mV from the settled ones (section 5.15). The stepped bench in the
-sign-off run still clocks the monitor from clk0 on every cycle, and the
-kickback of the lane's own monitor clocking is held by its own bench (section
-7.7).
+Most residuals over 8 mV sit at a trim code beside a binary carry, where the
+legs make a step of about 9 mV under mismatch (section 5.17). ff_cold seed 12,
+whose whole-FFE point failed in the earlier benches, is solved through the
+walk of the delay code (section 8.29).
 
 7.6 Delay-line, weight and common-mode loops with mismatch
 -----------------------------------------------------------
@@ -1110,10 +1072,10 @@ the sign-off run printed the same span (3.20 to 3.88 mV).
 7.9 Cost of the sign-off run
 ----------------------------
 
-The sign-off run of commit 15d09b9 took 1,916 s for ``make test`` on 8 cores
-(1,920 s with the package step of CI), against an aim of 30 minutes. signoff
-ran the benches side by side, one core each, for 1,570 s, and the three
-planted faults took 234 s after them. The table gives each bench's time per
+The sign-off run of commit 94369b2 took 2,219 s for ``make test`` on 8 cores
+(2,222 s with the package step of CI), against an aim of 30 minutes. signoff
+ran the benches side by side, one core each, for 1,766 s, and the three
+planted faults took 300 s after them. The table gives each bench's time per
 corner-run in that run, from the start and end of its run folder, with eight
 runs sharing the eight cores.
 
@@ -1130,115 +1092,116 @@ runs sharing the eight cores.
      - Sum (min)
    * - delay
      - 4
-     - 109
-     - 121
-     - 122
-     - 110
+     - 136
+     - 148
+     - 148
+     - 140
      -
-     - 7.7
+     - 9.5
    * - vtga
      - 4
-     - 156
-     - 156
-     - 241
-     - 146
+     - 162
+     - 163
+     - 283
+     - 166
      -
-     - 11.7
+     - 12.9
    * - monitor
      - 4
-     - 130
-     - 120
-     - 126
-     - 156
+     - 204
+     - 198
+     - 209
+     - 213
      -
-     - 8.9
+     - 13.7
    * - ffe
-     - 5
-     - 8
-     - 311
-     - 363
+     - 4
+     - 14
+     - 328
+     - 398
      -
-     - 337 / 365
-     - 23.1
+     - 358 / 383
+     - 24.7
    * - trim
      - 4
-     - 29
-     - 32
-     - 30
-     - 35
-     -
-     - 2.1
-   * - kickback
-     - 4
-     - 183
-     - 183
-     - 175
-     - 211
-     -
-     - 12.5
-   * - offset (four seeds)
-     - 6
-     - 594
-     - 541
-     - 658
-     - 974
-     - 572 / 623
-     - 66.0
-   * - loops
-     - 4
-     - 126
-     - 104
-     - 158
-     - 150
-     -
-     - 9.0
-   * - model
-     - 4
-     - 222
-     - 169
-     - 179
-     - 174
-     -
-     - 12.4
-   * - logic
-     - 1
-     - 210
-     -
-     -
-     -
+     - 51
+     - 55
+     - 51
+     - 53
      -
      - 3.5
+   * - kickback
+     - 4
+     - 349
+     - 375
+     - 367
+     - 450
+     -
+     - 25.7
+   * - offset (seeds 1 to 4)
+     - 6
+     - 579
+     - 501
+     - 614
+     - 667
+     - 197 / 339
+     - 48.3
+   * - loops
+     - 4
+     - 188
+     - 147
+     - 254
+     - 245
+     -
+     - 13.9
+   * - model
+     - 4
+     - 29
+     - 27
+     - 29
+     - 29
+     -
+     - 1.9
+   * - logic
+     - 1
+     - 57
+     -
+     -
+     -
+     -
+     - 0.9
    * - lane
      - 4
-     - 657
-     - 636
-     - 653
-     - 669
+     - 781
+     - 743
+     - 776
+     - 820
      -
-     - 43.6
+     - 52.0
 
-The benches add up to 200 CPU minutes, against 316 in the sign-off run of
-d07a63d, so eight cores need about 25 minutes. The cut came from the monitor
-sweeps at a 4 ps step without source breakpoints and the loops and FFE
-points solved once (design failures, sections 8.13 and 8.14), the FFE
-bench's tt run reduced to the two current points that its row holds there,
-the lane transient on the KLU solver (the same bits, eye and energy at tt,
-about a quarter less CPU), and the characterisation cut of section 9.5 of
-design failures. The nine characterisations inside the model, lane and logic
-benches took 143 to 193 CPU s each and 1,490 s in all, against 2,841 s in the
-sign-off run of d07a63d and 2,986 s in that of 77f20c5. The offset bench, at
-66 minutes with four seeds and 974 s at ff_cold, is still over its budget of
-10 CPU minutes a corner-run for 32 seeds (design failures, section 8.17), and
-the lane bench is the next largest. Each bench's time-out in
-``signoff/hairline.toml`` is at least twice its time in this run.
+The benches add up to 207 CPU minutes, against 200 in the sign-off run of
+15d09b9, although the offset bench replaced 66 minutes by 48 and the model and
+logic benches fell from 12.4 and 3.5 minutes to 1.9 and 0.9 by sharing the lane
+bench's characterisation (design failures, section 9.5). The machine ran the
+same decks more slowly in this run: the kickback bench, unchanged, took 343 to
+441 CPU s a corner-run against 174 to 211 s, and the lane's transient 494 to
+572 s against 436 s at tt, so the unchanged benches took about 1.2 to 2 times
+their former time. The unchanged benches took 156 minutes here against 119
+there, and at that speed the whole set would add up to about 160 CPU minutes,
+about 20 minutes on eight cores (an estimate, not a run). The offset bench's 32 seeds cost 1,494 to
+2,167 CPU s a corner-run outside the sign-off run (section 7.5), so the
+sign-off run takes four. The lane and kickback benches are now the largest.
+Each bench's time-out in ``signoff/hairline.toml`` is at least twice its time
+in this run.
 
 7.10 Not yet measured
 ---------------------
 
 The two-tap run on the short channel and the flow of the logic are not built,
 so the two-tap rows and the flow rows are not measured. The slicer offset rows
-are measured on four of the 32 seeds in the sign-off run (section 7.5). Each
-stands in ``signoff/pending``.
+are measured on four of the 32 seeds in the sign-off run, and the offset
+replay's cross-check is not measured at ff_cold, where its flips lie beyond its
+ramp (section 7.5). Each stands in ``signoff/pending``.
 
 8. Corners and crossings
 ========================

@@ -32,8 +32,9 @@ each corner, and the transistor lane then runs with the codes that it found.
 
 The table gives each row of the specification with the corners that it is
 held at, the span of its figure over those corners, and the worst corner. Every
-figure comes from the sign-off run of commit 15d09b9 (`make test` in a fresh
-clone, 1,916 s on 8 cores) and says whether it is from the schematic
+figure comes from the sign-off run of commit 94369b2 (`make test` in a fresh
+clone, 2,219 s on 8 cores), where every bench but the offset bench printed the
+same figures as in that of 15d09b9, and says whether it is from the schematic
 (transistors in ngspice) or the link model. The datasheet gives the figures at
 each corner (section 7), the cost of the run (section 7.9) and the crossings of
 the specification's ranges (section 8).
@@ -49,9 +50,10 @@ the specification's ranges (section 8).
 | tap weight, positive / negative | ±0.75 | all four | +0.95 to +0.99 / -0.95 to -0.99 | ss_cold | schematic, vtga bench | met |
 | weight steps against code, largest step error | 0 steps, 0.5 LSB (project row) | all four | 0, 0.03 to 0.10 LSB | ss_hot | schematic, vtga bench | met |
 | compression at ±300 mV | 1 dB | all four | 1.57 to 3.13 dB | ss_hot | schematic, vtga bench | out of reach, pending |
-| slicer offset after the trim sequence, seeds 1 to 4 of 32, 15 mV threshold mismatch | 8 mV | all four | 3.45 to 54.3 mV | ss_cold | schematic, offset bench | met at ss_hot, not met, pending |
-| slicer offset after trim, wires doubled | 8 mV | ss_hot, ss_cold | 3.02 to 8.20 mV | ss_cold | schematic, offset bench | not met, pending |
-| slicer offset before trim (estimate) | reported | all four | 175.4 to 233.4 mV | | schematic, offset bench | reported |
+| slicer offset after the trim sequence, seeds 1 to 4 of 32, 15 mV threshold mismatch | 8 mV | all four | 2.78 to 13.3 mV | ss_cold | schematic, offset bench | met at tt and ss_hot, not met, pending |
+| slicer offset after trim, wires doubled | 8 mV | ss_hot, ss_cold | 4.01 to 14.1 mV | ss_cold | schematic, offset bench | not met, pending |
+| slicer offset before trim (estimate) | reported | all four | 176.2 to 236.5 mV | | schematic, offset bench | reported |
+| offset replay against a whole-FFE run of its worst seed (project row) | 0.5 mV | all four | 0.06 to 1.09 mV, ff_cold not measured | tt | schematic, offset bench | not met, pending |
 | monitor kickback into the data slicers, every phase code (project row) | 2 mV | all four | 0.30 to 0.53 mV | ff_cold | schematic, kickback bench | met |
 | data-slicer trim step (project rows) | 2.0 to 4.0 mV | all four | 3.20 to 3.88 mV | ss_cold / ff_cold | schematic, trim bench | met |
 | delay-line gain with mismatch, 32 seeds (project rows) | 0.9 to 1.05 | all four | 0.0001 to 15.6 | ss_cold | schematic, loops bench | not met, pending |
@@ -82,7 +84,7 @@ Two commands cover normal use, from a fresh clone:
 
 CI (`.ci/run`) installs the packages that the build uses and runs `make test`.
 The sign-off run takes the offset bench's first four seeds; the whole 32-seed
-sweep costs 70 to 130 CPU minutes a corner and is run with
+sweep costs about half an hour of CPU a corner and is run with
 `make offset-sweep CORNER=tt` (each corner in turn). Datasheet section 7.5
 gives the figures of both and names their runs.
 
@@ -90,7 +92,7 @@ gives the figures of both and names their runs.
 
 The project needs ngspice 45 with the ASAP7 BSIM-CMG model, CMake, a C++17
 compiler, Eigen 3, Boost (header-only Boost.Test), Verilator 5 for the logic in
-the link model, Icarus Verilog for the logic's reset test and, through ngspice's d_cosim, the search steppers of the offset and kickback benches, Yosys with read_slang
+the link model, Icarus Verilog for the logic's reset test and, through ngspice's d_cosim, the kickback bench's phase stepper, Yosys with read_slang
 for its synthesis check, and the sign-off command `signoff`. The plot
 generators (`make plots`) run under Debian's Python with python3-matplotlib.
 The lane-eye, training and bathtub plots in `doc/plots` were made from the tt
@@ -114,7 +116,7 @@ the bench transmitter is a Thevenin source of 1.2 Vppd differential behind
 | `spice/` | one leaf block a file, and the levels `ffe.sp` and `lane.sp` |
 | `benches/` | bench scripts, the per-corner characterisation and their deck writers |
 | `model/` | C++ channel, link model, the benches around the Verilated logic, and measurement code with their tests |
-| `rtl/`, `tb/` | training logic in SystemVerilog, its Icarus reset test, a behavioural smoke bench and the offset bench's search stepper |
+| `rtl/`, `tb/` | training logic in SystemVerilog, its Icarus reset test, a behavioural smoke bench and the kickback bench's stepper |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tools/` | plot generators and the generator of the offset bench's trained-code table |
 | `tests/` | `cases/` (inputs written here), `fixtures/`, `faults/` |
