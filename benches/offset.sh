@@ -110,10 +110,10 @@ check_log() {
   grep -q "^$marker" "$log" || fail "$log did not finish (see $PWD/$log)"
 }
 
-# Whole FFE at weights 0 and trained, and 16 sofs codes from each. The
-# starts are tried in turn. Where the nominal points are given: the seed's
-# weight-0 point alone by source stepping, and then the four points by
-# Newton from node sets built on it; the same from the last point of a walk
+# Whole FFE at weights 0 and trained. The starts are tried in turn. Where
+# the nominal points are given: the seed's weight-0 point alone by source
+# stepping, and then both points by Newton from node sets built on it; the
+# same from the last point of a walk
 # of the delay code up from dly 0, whose point converges where the trained
 # code's does not (design failures 8.7). Then gmin stepping from scratch,
 # and gmin stepping from the walk's node sets. A seed that none solves
@@ -123,7 +123,7 @@ run_point() {
   [[ -n $nominal ]] && starts="5 3 2 4"
   for start in $starts; do
     rm -f offset_point_nodes.new
-    echo ".param ns_weights=0 ns_sign=0 ns_bit4=0" >offset_point_nodes.inc
+    echo ".param ns_weights=0" >offset_point_nodes.inc
     {
       seed_include "$netlist" "$sigma" "$keep"
       case $start in

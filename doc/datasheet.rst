@@ -749,7 +749,8 @@ run takes seeds 1 to 4 of the 32, and ``make offset-sweep`` runs all of them
 (design failures, section 8.31).
 
 The table gives seeds 1 to 4 in the sign-off run of commit 94369b2, on the
-trained codes of the climb (section 7.2), at nominal and doubled wire loads.
+schematic, on the trained codes of the climb (section 7.2), at nominal and
+doubled wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -824,8 +825,9 @@ time step too small at 4 ps, ran at 3 ps, and its flips lay beyond the ramp,
 1 ps is needed (section 8.24). The monitor did not swing over its threshold
 range in one seed at ss_hot with doubled wires (section 5.16).
 
-The next table gives all 32 seeds from runs of the replay outside the sign-off
-run, with the cuts of sections 8.26 and 8.27 but before the residual reads,
+The next table gives all 32 seeds on the schematic from runs of the replay at
+commits 99d8f8c to 9f9fedf outside the sign-off run, with the cuts of sections
+8.26 and 8.27 but before the residual reads,
 summing-node deck and dynamic run of sections 8.21 to 8.23, with four runs side
 by side. The dynamic run then still stepped from weight 0, so its differences
 are not those of the bench of the sign-off run. A 32-seed sweep of the bench as

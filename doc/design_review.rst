@@ -383,7 +383,7 @@ covers it.
      - The loops bench solves the same point with gmin stepping started at
        once and KLU (design failures, sections 8.7 and 8.12). In the replay
        the walk of the delay code from dly 0 reaches the weight-0 point, and
-       all four points, the trained one included, converge by Newton from
+       both points, the trained one included, converge by Newton from
        node sets built on the walk's last point (section 8.29). The sign-off
        run's four seeds do not include seed 12.
      - loops bench at ff_cold; ``make offset-sweep CORNER=ff_cold`` (32

@@ -95,7 +95,6 @@ raw_points='
 # ns_weights times the nominal FFE's own move between its points at
 # weights 0 and trained. The delay-line loops of a seed sit far from the
 # nominal point, so nominal values alone send Newton into source stepping.
-# The inverted sofs bits of the sofs-gain points follow ns_sign and ns_bit4.
 # Arguments are ASCII raw files: the seed at weight 0 (its last point), the
 # nominal FFE at weights 0 and trained. Driven nodes are left free.
 point_nodesets() {
@@ -107,16 +106,14 @@ point_nodesets() {
     values && NF == 2 { k = 0; value[file, name[file, k++]] = $2; next }
     values && NF == 1 { value[file, name[file, k++]] = $1 }
     END {
-      print ".param ns_weights=0 ns_sign=0 ns_bit4=0"
+      print ".param ns_weights=0"
       for (i = 0; i < count[1]; i++) {
         key = name[1, i]; n = key; gsub(/^v\(|\)$/, "", n)
         if (kind[1, i] != "voltage" || n ~ /#|sweep/) continue
         if (n ~ /^(vdd|vbsup|weights|zero|keep_points|start|dly_walk|cal|dly[0-5]|w[0-3]_[0-4]|tap_en[0-3]|sofs[0-5])$/) continue
         if (!((2, key) in value) || !((3, key) in value)) { print "no nominal value of " n > "/dev/stderr"; exit 1 }
         move = value[3, key] - value[2, key]
-        if (n == "xsum.sofs5_b")    printf ".nodeset v(%s)={vdd * (1 - ns_sign)}\n", n
-        else if (n == "xsum.ob4_b") printf ".nodeset v(%s)={vdd * (1 - ns_bit4)}\n", n
-        else if (move == 0)         printf ".nodeset v(%s)=%.6g\n", n, value[1, key]
+        if (move == 0) printf ".nodeset v(%s)=%.6g\n", n, value[1, key]
         else printf ".nodeset v(%s)={%.6g + ns_weights * (%.6g)}\n", n, value[1, key], move
       }
     }' "$1" "$2" "$3"
