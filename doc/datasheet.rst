@@ -328,7 +328,12 @@ The register map is given below. Counts are in clk_div cycles.
    * - 0x1C .. 0x1F
      - SPACING_A .. C, SPACING_COUNT
      - rw
-     - up to six spacing codes for the search and their number
+     - up to six spacing codes for the search, two a register in 5:0 and
+       13:8, and their number in 2:0 (reset 6, 22, 38, 54, 63 and 5). The host
+       writes 11, 25, 28, 45, 61 and 5 before the first start, the codes that
+       the characterisation records (section 6) and that the logic, model and
+       lane benches write. With the reset list the data-slicer eye at the slow
+       corner fails the specification's limit.
    * - 0x20 .. 0x25
      - SPACING_RESULT0 .. 5
      - ro
@@ -348,8 +353,8 @@ any spacing.
 ---------------------
 
 A start, a change of two_tap, or a host move of the data clock followed by a
-start runs the sequence below. Every state has a time-out, scaled by
-timeout_scale.
+start runs the sequence below over the spacing list that the host has written
+(section 5.2). Every state has a time-out, scaled by timeout_scale.
 
 1. Both slicers are trimmed with cal asserted, by binary search on a majority of
    256 decisions a step. A trim at either end of its range sets CAL_FAIL.
