@@ -332,8 +332,9 @@ The register map is given below. Counts are in clk_div cycles.
        13:8, and their number in 2:0 (reset 6, 22, 38, 54, 63 and 5). The host
        writes 11, 25, 28, 45, 61 and 5 before the first start, the codes that
        the characterisation records (section 6) and that the logic, model and
-       lane benches write. With the reset list the data-slicer eye at the slow
-       corner fails the specification's limit.
+       lane benches write. No bench of the project trains on the reset list;
+       a run at ss_hot outside them, on a characterisation that also recorded
+       its codes, left the data-slicer eye below the specification's limit.
    * - 0x20 .. 0x25
      - SPACING_RESULT0 .. 5
      - ro
